@@ -1,0 +1,142 @@
+* loop: Tian loop gain of romad_amp with romad_fb, broken at out, 4 pF load
+.include cells/romad_amp.spice
+
+Vdd vdd 0 {vdd}
+Vin vin_src 0 0.25
+Rin vin_src inp 2k
+Vpd pd 0 0
+Vt5 t5 0 0
+Vt4 t4 0 0
+Vt3 t3 0 0
+Vt2 t2 0 0
+Vt1 t1 0 0
+Vt0 t0 0 0
+Xamp vdd 0 inp inn x pd t5 t4 t3 t2 t1 t0 romad_amp
+Xfb y inn 0 romad_fb
+
+* sampling capacitor, switch resistance left out as the harder case
+Cs y 0 4p
+
+* Tian probe: x drives, y loads
+Vi x y dc 0 ac 1
+Ii 0 x dc 0 ac 0
+
+.control
+save @r.xamp.xstage2.xrza.x0.rhead[resistance] @r.xamp.xstage2.xrza.x0.rbody[resistance] @c.xamp.xstage2.xcc.c1[capacitance]
+save v(x) v(y) v(inn) i(vi) v(vdd) v(xamp.xcore.cs) v(xamp.o1) v(xamp.x)
+save @m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xamp.xcore.xmoa.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[gds]
+save @m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[gm]
+save @m.xamp.xcore.xmtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xamp.xcore.xmoa.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gm]
+set pm_worst = 1000
+set gain_worst = 1000
+set gm_worst = 1000
+set fc_worst = 0
+set zero_worst = 1e6
+foreach level 0.25 0.65
+  alter vin dc=$level
+  op
+  let beta = v(inn)/v(x)
+  set beta = "$&beta"
+  let cs = v(xamp.xcore.cs)
+  let vsd_inp = cs - v(xamp.o1)
+  let vsd_inn = cs - v(xamp.x)
+  let vsd_tail = v(vdd) - cs
+  let vsd_m6 = v(vdd) - v(x)
+  let vdsat_pair = @m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let vdsat_tail = @m.xamp.xcore.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
+  let vdsat_m6 = @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[vdsat]
+  let gm_pair = 2*@m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[gm]
+  let gm_mirror = 2*@m.xamp.xcore.xmoa.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let gm5 = @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gm]
+  echo "vsd_inp_$level = $&vsd_inp"
+  echo "vsd_inn_$level = $&vsd_inn"
+  echo "vdsat_pair_$level = $&vdsat_pair"
+  echo "vsd_tail_$level = $&vsd_tail"
+  echo "vdsat_tail_$level = $&vdsat_tail"
+  echo "vsd_m6_$level = $&vsd_m6"
+  echo "vdsat_m6_$level = $&vdsat_m6"
+  echo "gm_pair_$level = $&gm_pair"
+  echo "gm_mirror_$level = $&gm_mirror"
+  echo "gm5_$level = $&gm5"
+  let rz = (@r.xamp.xstage2.xrza.x0.rhead[resistance] + @r.xamp.xstage2.xrza.x0.rbody[resistance])/2
+  let cc = @c.xamp.xstage2.xcc.c1[capacitance]
+  let zero_mhz = 1/(2*pi*cc*(rz - 1/gm5))/1e6
+  let rz_gm5 = rz*gm5
+  echo "rz_gm5_$level = $&rz_gm5"
+  echo "zero_mhz_$level = $&zero_mhz"
+  set zero_mhz = "$&zero_mhz"
+  let gds_pair = 2*@m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let gds_mirror = 2*@m.xamp.xcore.xmoa.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let gds5 = @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gds]
+  let gds6 = @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[gds]
+  let a1 = db(gm_pair/(gds_pair+gds_mirror))
+  let a2 = db(gm5/(gds5+gds6+25u))
+  echo "gds_pair_$level = $&gds_pair"
+  echo "gds_mirror_$level = $&gds_mirror"
+  echo "gds5_$level = $&gds5"
+  echo "gds6_$level = $&gds6"
+  echo "a1_$level = $&a1"
+  echo "a2_$level = $&a2"
+
+  alter vi acmag=1
+  alter ii acmag=0
+  ac dec 40 1 2G
+  set injected = $curplot
+  alter vi acmag=0
+  alter ii acmag=1
+  ac dec 40 1 2G
+  let v1 = {$injected}.v(x)
+  let i1 = {$injected}.i(vi)
+  let v2 = v(x)
+  let i2 = i(vi)
+  let loopgain = -1/(1 - 1/(2*(i1*v2 - v1*i2) + v1 + i2))
+  let tdb = db(loopgain)
+  let tph = 180/pi*cph(loopgain)
+
+  let fc = -1
+  let ph = 1000
+  let f180 = -1
+  let gmar = -1000
+  meas ac fc when tdb=0 fall=1
+  meas ac ph find tph when tdb=0 fall=1
+  meas ac f180 when tph=-180 fall=1
+  meas ac gmar find tdb when tph=-180 fall=1
+  if fc < 0
+    echo "loop: no unity crossing at vin $level"
+    quit 1
+  end
+  let pm = 180 + ph
+  let gmargin = -gmar
+  if f180 < 0
+    let gmargin = 100
+  end
+  let a0 = tdb[0] - db($beta)
+  echo "phase_margin_deg_$level = $&pm"
+  echo "dc_gain_db_$level = $&a0"
+  echo "crossover_mhz_$level = $&fc"
+  if pm < $pm_worst
+    set pm_worst = "$&pm"
+  end
+  if a0 < $gain_worst
+    set gain_worst = "$&a0"
+  end
+  if gmargin < $gm_worst
+    set gm_worst = "$&gmargin"
+  end
+  if $zero_mhz < $zero_worst
+    set zero_worst = "$zero_mhz"
+  end
+  if fc > $fc_worst
+    set fc_worst = "$&fc"
+  end
+end
+
+let fc_mhz = $fc_worst/1e6
+echo "phase_margin_deg = $pm_worst"
+echo "dc_gain_db = $gain_worst"
+echo "gain_margin_db = $gm_worst"
+echo "crossover_mhz = $&fc_mhz"
+echo "zero_mhz = $zero_worst"
+.endc
+.end

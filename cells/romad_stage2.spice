@@ -1,0 +1,25 @@
+* romad_stage2: common-source output stage with Miller compensation
+.subckt romad_stage2 vdd vss o1 out vbp
+
+* M5
+* nfet_01v8_lvt at the current density and length of the bias reference, so gm5 tracks 1/Rs;
+* the low threshold keeps o1 near 0.5 V, which the inp device needs for V_SD at vin 0.25 V
+XM5 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=792 L=1 nf=36 ad=114.84 as=121.22 pd=802.44 ps=847.02
+
+* M6
+* 180 uA, 18 bias units; feeds 4 pF, the tail current through Cc and the divider on a rising step at ss_cold
+XM6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=360 L=1 nf=18 ad=52.2 as=58.0 pd=365.22 ps=405.8
+
+* Cc
+* 2 pF; bottom plate on out, where its parasitic adds to the 4 pF load
+XCc z out sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+
+* Rz
+* about 1.3/gm5 as parallel units of the bias resistor, so the zero stays in the left half-plane
+XRza o1 z vss sky130_fd_pr__res_high_po_1p41 l=1.75
+XRzb o1 z vss sky130_fd_pr__res_high_po_1p41 l=1.75
+
+* wire load
+Cw1 z vss 10f
+Cw2 out vss 30f
+.ends romad_stage2
