@@ -4,7 +4,7 @@
 
 ## How it works
 
-The deck is written once into the run folder (trim.sp) and loaded once into libngspice. It contains the header, the leaf cells, cells/romad_amp.spice and cells/romad.spice, one romad instance supplied from `{vdd}`, vin through 2 kohm, pd held low through 10 kohm, each trim pin driven through 1 kohm, and 4 pF on vout. Between steps only the trim sources, the vin source and the temperature are changed (`alter`, `option temp=`), so every step sees the same mismatch draw. The netlist is never parsed again.
+The deck is written once into the run folder (trim.sp) and loaded once into libngspice. It contains the header, the core that signoff hands over (schematic or extracted), the other leaves and the two levels above from cells/, one romad instance supplied from `{vdd}`, vin through 2 kohm, pd held low through 10 kohm, each trim pin driven through 1 kohm, and 4 pF on vout. Between steps only the trim sources, the vin source and the temperature are changed (`alter`, `option temp=`), so every step sees the same mismatch draw. The netlist is never parsed again.
 
 Each step is a pair of operating points at vin = 0.25 V and 0.65 V. The offset is the input-referred intercept of the line through them:
 
@@ -52,10 +52,10 @@ A missing header, netlist, cell file, run folder or supply exits with 2 before n
 | option | default | meaning |
 |---|---|---|
 | --header | $SIGNOFF_HEADER | kit header to include first |
-| --netlist | $SIGNOFF_NETLIST | leaf cells |
+| --netlist | $SIGNOFF_NETLIST | romad_core, as signoff hands it over |
 | --dir | $SIGNOFF_DIR | run folder, the only place written |
 | --vdd | $SIGNOFF_VDD | supply, also the high level of the trim pins |
-| --cells | cells/romad_amp.spice cells/romad.spice | upper levels, relative to the project root |
+| --cells | the other leaves, romad_amp and romad under cells/ | files to include, relative to the project root |
 | --temp | 27 | trim temperature in C |
 | --cold, --hot | -40, 85 | ends of the drift in C |
 | --vin-low, --vin-high | 0.25, 0.65 | the two inputs in V |
