@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test check signoff sim clean
+.PHONY: all run test check signoff sim mismatch noise accuracy clean
 
 all: check
 
@@ -28,6 +28,26 @@ signoff:
 	done
 
 check: test signoff
+
+# runs outside CI, recorded in doc/runs.rst
+mismatch:
+	$(SIGNOFF) sim signoff/romad.toml trim --corner tt --samples 300
+
+noise:
+	$(SIGNOFF) sim signoff/romad.toml noise --corner tt
+
+# The settling decks again at reltol 1e-6, to show that their figures do not hang on the tolerance.
+ACCURACY_BENCHES := settle function wake
+accuracy:
+	mkdir -p build/accuracy
+	echo 'include = "signoff/romad.toml"' > build/accuracy/romad_accuracy.toml
+	for bench in $(ACCURACY_BENCHES); do \
+		sed 's/^.option reltol=1e-5/.option reltol=1e-6/' benches/$$bench.sp > build/accuracy/$$bench.sp; \
+		printf '\n[[bench]]\nname = "%s_fine"\ndeck = "build/accuracy/%s.sp"\n' $$bench $$bench >> build/accuracy/romad_accuracy.toml; \
+	done
+	for bench in $(ACCURACY_BENCHES); do for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim build/accuracy/romad_accuracy.toml $${bench}_fine --corner $$corner | head -1; \
+	done; done
 
 clean:
 	rm -rf build .pytest_cache

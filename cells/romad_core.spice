@@ -15,7 +15,7 @@ XMna x inn cs vdd sky130_fd_pr__pfet_01v8_lvt W=50 L=3 nf=4 ad=7.25 as=10.875 pd
 XMnb x inn cs vdd sky130_fd_pr__pfet_01v8_lvt W=50 L=3 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74
 
 * mirror load
-* nfet_01v8_lvt near the current density of M5, so x sits near o1; 240 um2 a side keeps its offset term under 1 mV,
+* nfet_01v8_lvt near weak inversion like M5, so x sits near o1; 240 um2 a side keeps its offset term under 1 mV,
 * and L=3 keeps gds near 2 uS
 XMxa x x vss vss sky130_fd_pr__nfet_01v8_lvt W=40 L=3 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XMxb x x vss vss sky130_fd_pr__nfet_01v8_lvt W=40 L=3 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
@@ -23,8 +23,8 @@ XMoa o1 x vss vss sky130_fd_pr__nfet_01v8_lvt W=40 L=3 nf=2 ad=5.8 as=11.6 pd=40
 XMob o1 x vss vss sky130_fd_pr__nfet_01v8_lvt W=40 L=3 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
 * trim DAC units
-* About 86 nA each on vbp, 0.32 mV of input offset per unit. Units follow vbp like the tail, so a bias error
-* moves the step and gm1 together and cancels.
+* About 70 nA each on vbp, 0.36 mV of input offset per unit. Units follow vbp like the tail, so a bias error
+* moves the step and gm1 together and cancels. L=11 keeps 9.5 um2 a unit for DNL.
 XU0   b0 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.86 L=11 ad=0.249 as=0.249 pd=2.3 ps=2.3
 XU1a  b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.86 L=11 ad=0.249 as=0.249 pd=2.3 ps=2.3
 XU1b  b1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.86 L=11 ad=0.249 as=0.249 pd=2.3 ps=2.3

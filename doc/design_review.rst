@@ -39,7 +39,7 @@ are from the schematic.
      - Pair 300 um2 a side (0.89 mV), nfet_01v8_lvt mirror 240 um2 a side (0.73 mV with
        gm_mirror/gm1 of 1.5), 1.15 mV in all.
      - Trim bench offset_mv, 30 samples at tt: sigma 1.20 mV. Loop bench prints gm of pair and
-       mirror. The 300-sample run for the datasheet has not been run yet.
+       mirror. ``make mismatch``, 300 samples: sigma 1.05 mV.
    * - R4
      - rising slew budgeted without Cc and at tt currents, settling near 440 ns at ss_cold
      - serious
@@ -51,9 +51,9 @@ are from the schematic.
        of 30 samples
      - serious
      - The units sit on vbp like the tail, so the bias branch moves the step and gm1 together and
-       drops out. The range depends on the 31 units (4.7 um2 each) and the tail.
-     - Trim bench range_mv, 30 samples at tt: 11.11 to 11.33 mV (sigma 0.6%). The 300-sample run
-       has not been run yet.
+       drops out. The range depends on the 31 units (9.5 um2 each) and the tail.
+     - Trim bench range_mv, 30 samples at tt: 11.11 to 11.33 mV. ``make mismatch``, 300 samples:
+       10.91 to 11.50 mV, sigma 0.87%.
    * - R6
      - the trim step is I_unit/gm1 and grows with absolute temperature, so trimmed parts drift
      - serious for the stretch row only
@@ -71,7 +71,7 @@ are from the schematic.
      - noise had no budget
      - minor, no row
      - An estimate from .noise. The 40 kohm divider adds to it.
-     - Noise bench at tt: 222 uV rms at vout from 100 Hz to 1 GHz, over the 200 uV budget. One
+     - ``make noise`` at tt: 222 uV rms at vout from 100 Hz to 1 GHz, over the 200 uV budget. One
        10 kohm unit of Rg alone gives 33.7 uV, so the poly resistors do make noise in .noise.
    * - S1
      - the start bench times only the pd release, so a bias that never starts on the supply ramp

@@ -68,7 +68,7 @@ Every figure below comes from one `make check` run on these sources (`signoff ru
 
 The crossings configuration holds the loop, settle, function, wake and start rows at nine more corners: sf, fs, ss and ff at 1.62 V and 85 C, ss at 1.62 V and 85 C with low passives, ff at 1.98 V and -40 C with high passives, sf at 1.98 V and -40 C, and tt with the passives at either end. Its worst figures are 57.8 deg of phase margin (ss, 85 C, low passives), 67.7 dB of DC gain (fs, 1.62 V, 85 C), 283 ns of settling (fs, 1.62 V, 85 C), 805 ns of wake and 596 ns of bias start (tt, high passives), and a trim range of 11.18 mV (tt, high passives).
 
-The output noise, an estimate from `.noise` at tt over 100 Hz to 1 GHz, is 222 uV rms (`make sim BENCH=noise`). That is above the 200 uV design budget and has no row.
+Runs that CI does not make are recorded in doc/runs.rst: 300 mismatch samples of the trim (offset sigma 1.05 mV, trimmed offset -181 to 185 uV, range at least 10.91 mV), the settling decks at reltol 1e-6 (every figure within 0.1%), and the output noise, an estimate from `.noise` at tt of 222 uV rms. The noise is above the 200 uV design budget, which has no row.
 
 Open items are listed in signoff/pending, and CI prints that list.
 
@@ -82,6 +82,7 @@ The sign-off tool `signoff` must be installed on the machine, with ngspice, libn
 | `make check` | the tests, then `signoff run` on each configuration in signoff/ |
 | `make test` | the pytest tests alone |
 | `make sim BENCH=loop CORNER=ss_cold` | one bench at one corner while designing |
+| `make mismatch`, `make accuracy`, `make noise` | the runs outside CI of doc/runs.rst |
 
 The production trim is `python3 -m romad_trim` (see romad_trim/README.md). It needs Python 3 with numpy and pytest for its tests.
 
@@ -94,4 +95,4 @@ The production trim is `python3 -m romad_trim` (see romad_trim/README.md). It ne
 | romad_trim/ | the production trim procedure |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs under tests/cases/, planted faults under tests/faults/ |
-| doc/ | the design review and the design failures |
+| doc/ | the design review, the design failures and the runs outside CI |
