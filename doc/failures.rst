@@ -47,3 +47,13 @@ It was replaced by a latch that injects current into vbn until the PMOS mirror r
 injector fed from vbp, the bias stuck at 2.5 uA at ss_cold, because the injector held vbp at vbn
 and the latch never saw the mirror current. The injector is now fed from vdd, and what remains once
 the bias runs is 0.3 to 3 nA of leakage.
+
+Bias start slowed by the output swing
+-------------------------------------
+
+With the whole circuit around it, the bias took 800 ns at ss_cold to come within 5% after a pd
+release, against 245 ns on the block bench. The output runs from vss to vdd while the clamps hold
+M5 off, and the gate-drain capacitance of the 360 um wide M6 kicks vbp, which halves the bias
+current for a while. A 2 pF MIM capacitor from vbp to vdd was tried against the kick and made it
+worse (1030 ns at ss_cold, over the 1000 ns limit), because the bias must then charge it as well.
+It was taken out again. The figure stands at 800 ns, inside the limit.

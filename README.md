@@ -45,6 +45,15 @@ What sets the design apart is the compensation. Cc is a 2 pF MIM capacitor in se
 
 The trim DAC units sit on vbp, as the tail does, so an error of the bias moves the trim step and gm1 together. There is no separate DAC reference branch, and vbn has no load outside the bias.
 
+## Power-down and wake
+
+While pd is high, the bias is parked (vbp at vdd, vbn at vss), the clamps hold o1 and x at vss and
+vout is pulled to vss through the divider. When pd falls the bias starts, and a release timer fed
+from the bias current lets the clamps go about 300 ns later (480 ns at ss_cold). Note that vout
+runs up to vdd during that wait, because M6 is already biased while M5 is still held off, and then
+settles to its final value after the release. The converter must not sample until 2 us after pd
+falls. A pd pulse of any length discharges the timer, so the clamps are never left half released.
+
 ## Results
 
 Every figure below comes from one `make check` run on these sources (`signoff run signoff/romad.toml` and `signoff run signoff/romad_crossings.toml`), on the schematic with junction areas and estimated wire loads. No layout has been drawn yet, so no figure is extracted. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
