@@ -49,7 +49,7 @@ The trim DAC units sit on vbp, as the tail does, so an error of the bias moves t
 
 While pd is high, the bias is parked (vbp at vdd, vbn at vss), the clamps hold o1 and x at vss and
 vout is pulled to vss through the divider. When pd falls the bias starts, and a release timer fed
-from the bias current lets the clamps go about 300 ns later (480 ns at ss_cold). Note that vout
+from the bias current lets the clamps go 370 ns later at tt (590 ns at ss_cold, 260 ns at ff_hot, wake bench). Note that vout
 runs up to vdd during that wait, because M6 is already biased while M5 is still held off, and then
 settles to its final value after the release. The converter must not sample until 2 us after pd
 falls. A pd pulse of any length discharges the timer, so the clamps are never left half released.
