@@ -24,7 +24,6 @@ tran 1n 46u 0 2n
 meas tran vdd_final find v(vdd) at=30u
 let vdd_95 = 0.95*vdd_final
 meas tran t_supply when v(vdd)=$&vdd_95 rise=1
-meas tran rs_ramp avg v(xdut.xamp.xbias.rs) from=38u to=40u
 meas tran rs_release avg v(xdut.xamp.xbias.rs) from=45u to=46u
 let ramp_err = abs(v(xdut.xamp.xbias.rs)/rs_release - 1)
 meas tran ramp_error max ramp_err from=38u to=40u
@@ -42,6 +41,12 @@ meas tran t_release when ramp_err=0.05 fall=last from=42u to=46u
 let release_ns = (t_release - 42u)*1e9
 
 let start_ns = max(ramp_ns, release_ns)
+
+* A dead bias has microvolts across Rs and would meet 5% of its own dead value.
+if rs_release < 10m
+  echo "start: bias dead after the release"
+  let start_ns = 46u*1e9
+end
 echo "start_ramp_ns = $&ramp_ns"
 echo "start_release_ns = $&release_ns"
 echo "start_ns = $&start_ns"
