@@ -2,7 +2,7 @@
 
 Romad is the ADC driver hard macro for the 12-bit SAR converter of a SKY130 microcontroller. It is a two-stage Miller op-amp wired as a non-inverting gain of 2, so the 0.25 to 0.65 V input becomes a 0.5 to 1.3 V output on the converter's 4 pF sampling capacitor. A 6-bit current DAC in the first-stage load trims the offset at production, and the driver sleeps between conversion bursts and wakes within 2 us of power-down release (972 ns at the slowest corner). Every block is hand-written SPICE on the kit's 1.8 V devices, res_high_po resistors and cap_mim_m3_1 capacitors.
 
-What sets the design apart is the compensation. Cc is a 2 pF MIM capacitor in series with a res_high_po nulling resistor Rz, drawn from the same poly as the bias resistor Rs. The constant-gm bias makes gm of the output device M5 track 1/Rs, so Rz stays about 1.2 to 1.4 times 1/gm5 at every corner and the compensation zero stays in the left half-plane, near 1 GHz.
+What sets the design apart is the compensation. Cc is a 2 pF MIM capacitor in series with a res_high_po nulling resistor Rz, drawn from the same poly as the bias resistor Rs. The constant-gm bias makes gm of the output device M5 track 1/Rs, so Rz stays 1.1 to 1.4 times 1/gm5 at the three table corners (loop bench) and the compensation zero stays in the left half-plane, near 1 GHz.
 
 ```
                   vdd
