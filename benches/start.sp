@@ -42,6 +42,11 @@ let release_ns = (t_release - 42u)*1e9
 
 let start_ns = max(ramp_ns, release_ns)
 
+* overshoot, worse of the ramp and the release; the pd pulse itself is left out
+meas tran rs_peak_ramp max v(xdut.xamp.xbias.rs) from=0 to=40u
+meas tran rs_peak_release max v(xdut.xamp.xbias.rs) from=42u to=46u
+let bias_overshoot_pct = 100*(max(rs_peak_ramp, rs_peak_release)/rs_release - 1)
+
 * A dead bias has microvolts across Rs and would meet 5% of its own dead value.
 if rs_release < 10m
   echo "start: bias dead after the release"
@@ -50,5 +55,6 @@ end
 echo "start_ramp_ns = $&ramp_ns"
 echo "start_release_ns = $&release_ns"
 echo "start_ns = $&start_ns"
+echo "bias_overshoot_pct = $&bias_overshoot_pct"
 .endc
 .end

@@ -3,7 +3,7 @@
 Xbias vdd vss pd pdb vbp vbn romad_bias
 Xcore vdd vss inp inn vbp vbn x o1 trim5 trim4 trim3 trim2 trim1 trim0 romad_core
 Xstage2 vdd vss o1 out vbp romad_stage2
-Xpd vdd vss pd pdb vbp vbn x o1 romad_pd
+Xpd vdd vss pd pdb vbp vbn x o1 out romad_pd
 
 * wire load
 Cw1 vbp vss 20f

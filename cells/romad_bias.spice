@@ -18,17 +18,20 @@ XM2c vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=44 L=1 ad=12.76 as=12.76 pd=88
 XM2d vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=44 L=1 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
 * Rs
-* 5.28 kohm with the heads, 10.0 uA at tt. The pair sits close to weak inversion, so rs is
-* only about 53 mV above vss.
-XRs rs vss vss sky130_fd_pr__res_high_po_1p41 l=21.2
+* three 1.72 kohm unit segments, 5.16 kohm, 10 uA at tt. Rz in stage 2 is five of the same units in
+* parallel, so Rs/Rz is a count (15) and the heads track too. The pair sits close to weak inversion,
+* so rs is only about 53 mV above vss.
+XRs1 rs rs1 vss sky130_fd_pr__res_high_po_1p41 l=6.26
+XRs2 rs1 rs2 vss sky130_fd_pr__res_high_po_1p41 l=6.26
+XRs3 rs2 vss vss sky130_fd_pr__res_high_po_1p41 l=6.26
 
 * start-up latch
 * XSdead holds run low while vbp is near vdd (a dead or parked bias), and pd resets it, so kick
-* is high when pd falls or the supply ramps. XSmir (4 uA at tt) overcomes the 1.5 to 2 uA of
-* XSpa and XSpb once vbp is about halfway down; run then latches high, kick falls and the
-* start-up draws only leakage (under 3 nA, mostly XSdead at ff_hot).
+* is high when pd falls or the supply ramps. XSmir (6 uA at tt) overcomes the 1.5 to 2 uA of
+* XSpa and XSpb once the bias is at about a third of its current; run then latches high, kick
+* falls and the start-up draws only leakage.
 XSdead run vbp vbn vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSmir run vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSmir run vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSpa run kick sp vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSpb sp kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSrst run pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -40,15 +43,21 @@ XKp2 kick run kp vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 p
 XKn1 kick run vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKn2 kick pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* injector
-* Feeds vbn from vdd, not from vbp. Drawn from vbp it held vbp at vbn at ss_cold, and XSmir
-* never won. Tens of uA lift vbn so that M2 slews the 4 pF on vbp in about 100 ns.
-XSinj vdd kick vbn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* injector and vbp pull
+* XSinj feeds vbn, and XSpull carries vbp through the range where the PMOS mirror is still off.
+* The earlier injector from vdd drove the current on Rs 113% past its final value at tt and fired
+* the release timer early (K2). XSinj is L=2 because at L=1 the bias still ran 24% over at ff,
+* 1.98 V, -40 C with high resistors, where the final current is least.
+XSinj vbn run kp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSpull vbp kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * park switches
-* vbp returns to vdd within 35 ns at every corner; L=0.5 keeps their leak into vbp small
+* vbp returns to vdd within 35 ns at every corner; L=0.5 keeps the leak of XPvbp into vbp small.
+* XPvbn is kept weak so that vbn falls no faster than vbp rises. With W = 1, L = 0.5 a 5 ns pd
+* pulse emptied vbn but left vbp low enough to hold run, and the wake after it took 1263 ns at
+* ss_cold against 757 ns.
 XPvbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire load
 Cw1 rs vss 5f

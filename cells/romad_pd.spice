@@ -1,5 +1,5 @@
-* romad_pd: power-down inverter, release timer and first-stage clamps
-.subckt romad_pd vdd vss pd pdb vbp vbn x o1
+* romad_pd: power-down inverter, release timer and clamps
+.subckt romad_pd vdd vss pd pdb vbp vbn x o1 out
 
 * pdb
 * drives only the vbp park gate; L=0.5 on the PMOS keeps its power-down leak low
@@ -7,10 +7,12 @@ XIn pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.
 XIp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * release timer
-* XTsrc is a tenth of the bias unit (about 1 uA at tt), and 242 fF puts the release near
-* 300 ns after pd falls at tt. XTrst empties the capacitor within a few ns of pd rising.
+* XTsrc is a tenth of the bias unit (about 1 uA at tt). 288 fF holds the release until the bias
+* is within about 6% of its final current at ss, 1.62 V, 85 C with low resistors, where it settles
+* slowest; with 242 fF vbp was still 20 mV off at the release there. XTrst empties the capacitor
+* within a few ns of pd rising.
 XTsrc timer vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTcap timer vss sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XTcap timer vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 XTrst timer pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Schmitt inverter
@@ -23,14 +25,31 @@ XHn2 hold timer hn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd
 XHnf vdd hold hn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clamps
-* hold x and o1 within 10 mV of vss against the 15 uA halves of the tail while the bias wakes,
-* and empty their 1 pF within 5 ns of pd rising
-XCo1 o1 hold vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold x within 10 mV of vss against the 15 uA halves of the tail while the bias wakes, and
+* empty x and o1 within 5 ns of pd rising
+XCo1 o1 pd vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCx x hold vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* o1 precharge
+* Until the release, o1 is held at the gate voltage of M5 by a replica of M5 at its current
+* density (2 of its 18 units, fed 20 uA by a copy of M6), not at vss.
+* Released from vss, M5 stays off while M6 drives vout 0.36 V past its final value at vin 0.25 V
+* at tt. The 20 uA source draws nothing once hold falls, because its switch opens.
+XPsrc pre vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPsw pre hold o1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPdsw o1 hold rep vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPrep rep rep vss vss sky130_fd_pr__nfet_01v8_lvt W=88 L=1 ad=25.52 as=25.52 pd=176.58 ps=176.58
+
+* output clamp
+* Sinks M6 while the bias wakes, so vout rises once from vss after the release. It drops under
+* 40 mV at 350 uA, 1.5 times M6's current at ff_hot, and leaks under 0.1 nA at 1.3 V.
+XCout out hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire load
 Cw1 timer vss 3f
 Cw2 hold vss 3f
 Cw3 hp vss 1f
 Cw4 hn vss 1f
+Cw5 pre vss 2f
+Cw6 rep vss 2f
 .ends romad_pd

@@ -15,10 +15,13 @@ XM6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=360 L=1 nf=18 ad=52.2 as=58.0 pd=3
 XCc z out sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
 
 * Rz
-* about 1.3/gm5 in the poly of Rs, so Rz gm5 holds at 1.1 to 1.4 over corners and the zero stays
-* in the left half-plane
-XRza o1 z vss sky130_fd_pr__res_high_po_1p41 l=1.75
-XRzb o1 z vss sky130_fd_pr__res_high_po_1p41 l=1.75
+* five parallel units of Rs (1.72 kohm each), 344 ohm, about 1.3/gm5 at tt. Rz gm5 then follows
+* the bias at every corner and the zero stays in the left half-plane.
+XRza o1 z vss sky130_fd_pr__res_high_po_1p41 l=6.26
+XRzb o1 z vss sky130_fd_pr__res_high_po_1p41 l=6.26
+XRzc o1 z vss sky130_fd_pr__res_high_po_1p41 l=6.26
+XRzd o1 z vss sky130_fd_pr__res_high_po_1p41 l=6.26
+XRze o1 z vss sky130_fd_pr__res_high_po_1p41 l=6.26
 
 * wire load
 Cw1 z vss 10f
