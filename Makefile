@@ -2,9 +2,11 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# a Python with the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test check signoff sim mismatch noise accuracy clean
+.PHONY: all run test check signoff sim layout picture mismatch accuracy clean
 
 all: check
 
@@ -27,14 +29,22 @@ signoff:
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-check: test signoff
+# romad_core, drawn by its script; signoff builds nothing, so check draws it first
+layout: build/gds/romad_core.gds
 
-# runs outside CI, recorded in doc/runs.rst
+build/gds/romad_core.gds: layout/romad_core.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/romad_core.py $@
+
+# picture of the drawn core for the README; generated, and committed as a small PNG
+picture: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/romad_core.gds doc/romad_core.png
+
+check: test layout signoff
+
+# runs outside CI, recorded in Runs outside CI (doc/)
 mismatch:
 	$(SIGNOFF) sim signoff/romad.toml trim --corner tt --samples 300
-
-noise:
-	$(SIGNOFF) sim signoff/romad.toml noise --corner tt
 
 # The settling decks again at reltol 1e-6, to show that their figures do not hang on the tolerance.
 ACCURACY_BENCHES := settle function wake

@@ -22,12 +22,12 @@ Vi x y dc 0 ac 1
 Ii 0 x dc 0 ac 0
 
 .control
+* The core is reached through its nets only: extraction renumbers its devices. Its first-stage
+* conductances come from the core deck, its noise shares from the noise deck.
 save @r.xamp.xstage2.xrza.x0.rhead[resistance] @r.xamp.xstage2.xrza.x0.rbody[resistance] @c.xamp.xstage2.xcc.c1[capacitance]
 save v(x) v(y) v(inn) i(vi) v(vdd) v(xamp.xcore.cs) v(xamp.o1) v(xamp.x)
-save @m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[gds] @m.xamp.xcore.xmoa.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[gds]
-save @m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[gm]
-save @m.xamp.xcore.xmtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xamp.xcore.xmoa.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gm]
+save @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gds]
+save @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[gds] @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[vdsat]
 set pm_worst = 1000
 set gain_worst = 1000
 set gm_worst = 1000
@@ -38,46 +38,34 @@ foreach level 0.25 0.65
   op
   let beta = v(inn)/v(x)
   set beta = "$&beta"
+  if $level = 0.25
+    set end = low
+  else
+    set end = high
+  end
+
   let cs = v(xamp.xcore.cs)
   let vsd_inp = cs - v(xamp.o1)
   let vsd_inn = cs - v(xamp.x)
   let vsd_tail = v(vdd) - cs
   let vsd_m6 = v(vdd) - v(x)
-  let vdsat_pair = @m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-  let vdsat_tail = @m.xamp.xcore.xmtail.msky130_fd_pr__pfet_01v8[vdsat]
   let vdsat_m6 = @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[vdsat]
-  let gm_pair = 2*@m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[gm]
-  let gm_mirror = 2*@m.xamp.xcore.xmoa.msky130_fd_pr__nfet_01v8_lvt[gm]
+  echo "vsd_inp_$end = $&vsd_inp"
+  echo "vsd_inn_$end = $&vsd_inn"
+  echo "vsd_tail_$end = $&vsd_tail"
+  echo "vsd_m6_$end = $&vsd_m6"
+  echo "vdsat_m6_$end = $&vdsat_m6"
+
+  * compensation zero, from Rz, Cc and gm5 of this operating point
   let gm5 = @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gm]
-  echo "vsd_inp_$level = $&vsd_inp"
-  echo "vsd_inn_$level = $&vsd_inn"
-  echo "vdsat_pair_$level = $&vdsat_pair"
-  echo "vsd_tail_$level = $&vsd_tail"
-  echo "vdsat_tail_$level = $&vdsat_tail"
-  echo "vsd_m6_$level = $&vsd_m6"
-  echo "vdsat_m6_$level = $&vdsat_m6"
-  echo "gm_pair_$level = $&gm_pair"
-  echo "gm_mirror_$level = $&gm_mirror"
-  echo "gm5_$level = $&gm5"
-  let rz = (@r.xamp.xstage2.xrza.x0.rhead[resistance] + @r.xamp.xstage2.xrza.x0.rbody[resistance])/2
+  let rz = (@r.xamp.xstage2.xrza.x0.rhead[resistance] + @r.xamp.xstage2.xrza.x0.rbody[resistance])/5
   let cc = @c.xamp.xstage2.xcc.c1[capacitance]
   let zero_mhz = 1/(2*pi*cc*(rz - 1/gm5))/1e6
   let rz_gm5 = rz*gm5
-  echo "rz_gm5_$level = $&rz_gm5"
-  echo "zero_mhz_$level = $&zero_mhz"
+  echo "gm5_$end = $&gm5"
+  echo "rz_gm5_$end = $&rz_gm5"
+  echo "zero_mhz_$end = $&zero_mhz"
   set zero_mhz = "$&zero_mhz"
-  let gds_pair = 2*@m.xamp.xcore.xmpa.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let gds_mirror = 2*@m.xamp.xcore.xmoa.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let gds5 = @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gds]
-  let gds6 = @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[gds]
-  let a1 = db(gm_pair/(gds_pair+gds_mirror))
-  let a2 = db(gm5/(gds5+gds6+25u))
-  echo "gds_pair_$level = $&gds_pair"
-  echo "gds_mirror_$level = $&gds_mirror"
-  echo "gds5_$level = $&gds5"
-  echo "gds6_$level = $&gds6"
-  echo "a1_$level = $&a1"
-  echo "a2_$level = $&a2"
 
   alter vi acmag=1
   alter ii acmag=0
@@ -112,9 +100,10 @@ foreach level 0.25 0.65
     let gmargin = 100
   end
   let a0 = tdb[0] - db($beta)
-  echo "phase_margin_deg_$level = $&pm"
-  echo "dc_gain_db_$level = $&a0"
-  echo "crossover_mhz_$level = $&fc"
+  let fc_mhz = fc/1e6
+  echo "phase_margin_deg_$end = $&pm"
+  echo "dc_gain_db_$end = $&a0"
+  echo "crossover_mhz_$end = $&fc_mhz"
   if pm < $pm_worst
     set pm_worst = "$&pm"
   end

@@ -1,0 +1,466 @@
+"""romad_core layout, drawn shape by shape on the sky130 GDS layers. Usage: romad_core.py OUT.gds"""
+
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("romad_core")
+index = {name: layout.layer(*spec) for name, spec in (LAYERS | {f"{name}.label": spec for name, spec in LABELS.items()}).items()}
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+
+
+def label(layer, text, x, y):
+    top.shapes(index[layer + ".label"]).insert(db.Text(text, nm(x), nm(y)))
+
+
+def cuts(layer, x1, y1, x2, y2, size, space):
+    """As many square cuts as fit inside the box, centred."""
+    pitch = size + space
+    nx, ny = (max(1, int((high - low - size) / pitch + 1e-6) + 1) for low, high in ((x1, x2), (y1, y2)))
+    x0 = x1 + int((x2 - x1 - (nx - 1) * pitch - size) / 2 / 0.005 + 1e-6) * 0.005
+    y0 = y1 + int((y2 - y1 - (ny - 1) * pitch - size) / 2 / 0.005 + 1e-6) * 0.005
+    for i in range(nx):
+        for j in range(ny):
+            rect(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def frame(x1, y1, x2, y2, width):
+    return [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
+
+
+def via1(x, y):
+    rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    rect("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(x, y):
+    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def line(y, xs, width=0.37):
+    """A metal 2 track at y from the leftmost to the rightmost x."""
+    rect("met2", min(xs) - 0.2, y - width / 2, max(xs) + 0.2, y + width / 2)
+
+
+def drop(x, y_from, y_to):
+    """A metal 1 stub from a strap or gate bar to a metal 2 track."""
+    rect("met1", x - 0.16, y_from, x + 0.16, y_to + (0.16 if y_to > y_from else -0.16))
+    via1(x, y_to)
+
+
+def riser(x, y_from, y_to):
+    """A metal 3 line between two metal 2 tracks."""
+    via2(x, y_from)
+    via2(x, y_to)
+    rect("met3", x - 0.2, y_from, x + 0.2, y_to)
+
+
+# Devices
+
+def strap(x, y1, y2):
+    """Contacts from a source or drain strip up to a metal 1 strap."""
+    cuts("licon", x - 0.085, y1 + 0.06, x + 0.085, y2 - 0.06, 0.17, 0.17)
+    rect("li", x - 0.085, y1 - 0.02, x + 0.085, y2 + 0.02)
+    cuts("mcon", x - 0.085, y1 + 0.1, x + 0.085, y2 - 0.1, 0.17, 0.19)
+    rect("met1", x - 0.16, y1 + 0.04, x + 0.16, y2 - 0.04)
+
+
+def transistor(x, y, w, l, nf, sd=0.42):
+    """nf gates of length l across a diffusion of width w; returns the source/drain and gate centres."""
+    rect("diff", x, y, x + nf * l + (nf + 1) * sd, y + w)
+    columns = [x + sd / 2 + i * (l + sd) for i in range(nf + 1)]
+    gates = [x + sd + l / 2 + i * (l + sd) for i in range(nf)]
+    for gate in gates:
+        rect("poly", gate - l / 2, y - 0.22, gate + l / 2, y + w + 0.22)
+    for column in columns:
+        strap(column, y, y + w)
+    return columns, gates
+
+
+def gate_bar(x1, x2, edge, side):
+    """A contacted poly bar joining gate ends beyond a diffusion edge; returns its centre height."""
+    if x2 - x1 < 0.37:
+        x1, x2 = (x1 + x2) / 2 - 0.185, (x1 + x2) / 2 + 0.185
+    y = edge + 0.22 if side > 0 else edge - 0.55
+    rect("poly", x1, y, x2, y + 0.33)
+    cuts("licon", x1 + 0.08, y + 0.08, x2 - 0.08, y + 0.25, 0.17, 0.17)
+    rect("npc", x1 - 0.02, y - 0.02, x2 + 0.02, y + 0.35)
+    rect("li", x1, y + 0.08, x2, y + 0.25)
+    cuts("mcon", x1 + 0.1, y + 0.08, x2 - 0.1, y + 0.25, 0.17, 0.19)
+    rect("met1", x1 + 0.04, y + 0.05, x2 - 0.04, y + 0.28)
+    return y + 0.165
+
+
+def tap_bar(x1, y1, x2, y2, kind, clear=0.0):
+    """Tap strip with contacts up to metal 1; clear keeps the contacts off the ends of a vertical strip."""
+    rect("tap", x1, y1, x2, y2)
+    rect("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts("licon", x1 + 0.12, y1 + 0.12 + clear, x2 - 0.12, y2 - 0.12 - clear, 0.17, 0.17)
+    cuts("mcon", x1 + 0.12, y1 + 0.12 + clear, x2 - 0.12, y2 - 0.12 - clear, 0.17, 0.19)
+    if x2 - x1 > y2 - y1:
+        rect("li", x1, y1 + 0.08, x2, y2 - 0.08)
+    else:
+        rect("li", x1 + 0.08, y1, x2 - 0.08, y2)
+    rect("met1", x1 + 0.03, y1 + 0.03, x2 - 0.03, y2 - 0.03)
+
+
+def ring(x1, y1, x2, y2, kind):
+    """Guard ring of width 0.41 inside the box; an n ring brings its n-well."""
+    tap_bar(x1, y1, x2, y1 + 0.41, kind)
+    tap_bar(x1, y2 - 0.41, x2, y2, kind)
+    tap_bar(x1, y1 + 0.41, x1 + 0.41, y2 - 0.41, kind, 0.2)
+    tap_bar(x2 - 0.41, y1 + 0.41, x2, y2 - 0.41, kind, 0.2)
+    for box in frame(x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08, 0.25):
+        rect("li", *box)
+    for box in frame(x1 + 0.03, y1 + 0.03, x2 - 0.03, y2 - 0.03, 0.35):
+        rect("met1", *box)
+    if kind == "n":
+        rect("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+
+
+def resistor(xc, yc):
+    """res_high_po_1p41 with 21.2 um between its heads, lying along x."""
+    rect("poly", xc - 12.68, yc - 0.705, xc + 12.68, yc + 0.705)
+    rect("polyres", xc - 10.6, yc - 0.705, xc + 10.6, yc + 0.705)
+    rect("npc", xc - 12.775, yc - 0.8, xc + 12.775, yc + 0.8)
+    for side in (-1, 1):
+        for offset in (-0.355, 0.355):
+            rect("licon", xc + side * 10.6, yc + offset - 0.095, xc + side * 12.6, yc + offset + 0.095)
+        rect("li", xc + side * 10.52, yc - 0.705, xc + side * 12.68, yc + 0.705)
+        cuts("mcon", min(xc + side * 10.6, xc + side * 12.6), yc - 0.625, max(xc + side * 10.6, xc + side * 12.6), yc + 0.625, 0.17, 0.19)
+        rect("met1", xc + side * 10.545, yc - 0.655, xc + side * 12.65, yc + 0.655)
+    return xc - 11.6, xc + 11.6
+
+
+# NMOS group: mirror, degeneration resistors, trim switches
+
+NX, NY = 0.0, 0.0
+NW, NH = 44.86, 25.31
+ring(NX, NY, NX + NW, NY + NH, "p")
+
+# resistors, top to bottom: dummy, Rxa, Roa, Rob, Rxb, dummy
+# common centroid, outer pair on x and inner pair on o1, dummies to even the etch at the ends
+RES_X = NX + 14.29
+res_y = [NY + 2.315 + 1.89 * i for i in range(6)]
+for y in res_y:
+    vss_head, signal_head = resistor(RES_X, y)
+rect("rpm", RES_X - 12.88, res_y[0] - 0.905, RES_X + 12.88, res_y[-1] + 0.905)
+rect("psdm", RES_X - 12.79, res_y[0] - 0.815, RES_X + 12.79, res_y[-1] + 0.815)
+rect("met1", RES_X - 12.65, res_y[0] - 0.655, RES_X - 10.545, res_y[-1] + 0.655)
+rect("met1", NX + 0.38, res_y[2], RES_X - 12.6, res_y[3])
+for end in (0, 5):
+    via1(signal_head, res_y[end])
+    via1(vss_head, res_y[end])
+    line(res_y[end], [vss_head, signal_head])
+
+# mirror row: dummy, Xa, Oa, Ob, Xb, dummy
+# X O O X puts both pairs on one centroid; dummies keep the edge fingers matched
+MY = NY + 13.5
+mirror = {}
+x = NX + 3.07
+for name in ["dummy", "xa", "oa", "ob", "xb", "dummy"]:
+    nf = 1 if name == "dummy" else 2
+    columns, gates = transistor(x, MY, 10, 3, nf)
+    bar = gate_bar(gates[0] - 1.5, gates[-1] + 1.5, MY + 10, 1)
+    mirror.setdefault(name, []).append((columns, gates, bar))
+    x += nf * 3 + (nf + 1) * 0.42 + 0.4
+rect("nsdm", NX + 2.945, MY - 0.125, x - 0.275, MY + 10.125)
+rect("lvtn", NX + 2.89, MY - 0.18, x - 0.22, MY + 10.18)
+
+# mirror dummies to vss
+for (columns, gates, bar), ring_x in zip(mirror["dummy"], (NX + 0.38, NX + NW - 0.38)):
+    rect("met1", columns[0] - 0.16, MY + 0.04, columns[-1] + 0.16, bar + 0.115)
+    rect("met1", ring_x, MY + 4.8, columns[0 if ring_x < columns[0] else -1], MY + 5.2)
+
+# mirror wiring: sources to their resistors, drains and gates to x and o1
+M_SOURCE, M_O1, M_X, M_GATE = MY + 2.0, MY + 5.0, MY + 8.0, MY + 10.95
+X_RISER, O1_RISER = 39.20, 32.36
+for name, y_res in zip(["xa", "oa", "ob", "xb"], [res_y[4], res_y[3], res_y[2], res_y[1]]):
+    (columns, gates, bar), = mirror[name]
+    via1(columns[0], M_SOURCE)
+    via1(columns[2], M_SOURCE)
+    line(M_SOURCE, [columns[0], columns[2]])
+    via1(columns[1], M_X if name[0] == "x" else M_O1)
+    drop(columns[1], bar, M_GATE)
+    riser(columns[0], y_res, M_SOURCE)
+    via1(signal_head, y_res)
+    line(y_res, [columns[0], signal_head])
+line(M_X, [mirror["xa"][0][0][1], X_RISER])
+line(M_O1, [mirror["oa"][0][0][1], O1_RISER])
+line(M_GATE, [mirror["xa"][0][0][1], X_RISER], 0.4)
+
+# trim switches and the trim5 inverter's NMOS
+# gate tracks below the switches, source/drain tracks above
+GATE_TRACKS = ["trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "trim5b"]
+SD_TRACKS = ["trim5b", "vss", "tc", "x", "o1", "b0", "b1", "b2", "b3", "b4"]
+gate_y = {net: NY + 0.9 + 0.55 * i for i, net in enumerate(GATE_TRACKS)}
+sd_y = {net: NY + 6.0 + 0.55 * i for i, net in enumerate(SD_TRACKS)}
+SWITCHES = [(["b0", "tc", "b1"], ["trim0", "trim1"]), (["b2", "tc", "b3"], ["trim2", "trim3"]),
+            (["b4", "tc", "x"], ["trim4", "trim5"]), (["o1", "tc"], ["trim5b"]), (["trim5b", "vss"], ["trim5"])]
+SY = NY + 4.9
+taps = {}
+x = NX + 31.0
+for nets, gate_nets in SWITCHES:
+    columns, gates = transistor(x, SY, 0.42, 0.15, len(gate_nets), 0.6)
+    for column, net in zip(columns, nets):
+        drop(column, SY + 0.38, sd_y[net])
+        taps.setdefault(net, []).append(column)
+    for gate, net in zip(gates, gate_nets):
+        drop(gate, gate_bar(gate, gate, SY, -1), gate_y[net])
+        taps.setdefault("g" + net, []).append(gate)
+    x = columns[-1] + 0.3 + 0.6
+rect("nsdm", NX + 30.875, SY - 0.125, x - 0.475, SY + 0.545)
+via1(NX + NW - 0.205, sd_y["vss"])
+taps["vss"].append(NX + NW - 0.205)
+
+# PMOS group: tail and input pair
+
+PX, PY = 0.0, NH + 0.6
+PW, PH = 44.86, 31.83
+ring(PX, PY, PX + PW, PY + PH, "n")
+ROW2, ROW1 = PY + 2.51, PY + 16.22
+tap_bar(PX + 0.41, PY + 15.41, PX + PW - 0.41, PY + 15.82, "n")
+rect("li", PX + 0.08, PY + 15.49, PX + PW - 0.08, PY + 15.74)
+rect("met1", PX + 0.03, PY + 15.44, PX + PW - 0.03, PY + 15.79)
+MIDDLE = PY + 15.615
+
+# input pair rows: ABBA over BAAB, A on inp (drain o1) and B on inn (drain x)
+# cross-coupled quad cancels linear gradients in both directions; dummies at both row ends
+ROWS = [(ROW1, "ABBA", 1), (ROW2, "BAAB", -1)]
+row_tracks, tail_bars = [], []
+PAIR_X, DUMMY_LEFT, DUMMY_RIGHT = PX + 11.63, PX + 7.39, PX + 39.81
+INP_RISER, INN_RISER, CS_RISER = 18.68, 25.52, 6.64
+for y, order, side in ROWS:
+    edge = y + 12.5 if side > 0 else y
+    tracks = {"o1": y + 2.5, "cs": y + 6.25, "x": y + 10.0} if side > 0 else {"x": y + 2.5, "cs": y + 6.25, "o1": y + 10.0}
+    gate_tracks = {"inn": edge + side * 0.95, "inp": edge + side * 1.55}
+    columns, gates = transistor(PAIR_X, y, 12.5, 3, 8)
+    for slot, kind in enumerate(order):
+        bar = gate_bar(gates[2 * slot] - 1.5, gates[2 * slot + 1] + 1.5, edge, side)
+        drop(columns[2 * slot + 1], bar, gate_tracks["inp" if kind == "A" else "inn"])
+        via1(columns[2 * slot + 1], tracks["o1" if kind == "A" else "x"])
+    for column in columns[::2]:
+        via1(column, tracks["cs"])
+    for net in ("inp", "inn"):
+        line(gate_tracks[net], [columns[1], columns[7]], 0.4)
+    line(tracks["o1"], [columns[1], columns[7]], 0.4)
+    line(tracks["x"], [columns[1], X_RISER], 0.4)
+
+    # dummies: gate, source and drain on vdd, legs down to the middle tap strip
+    for dummy_x in (DUMMY_LEFT, DUMMY_RIGHT):
+        dummy_columns, dummy_gates = transistor(dummy_x, y, 12.5, 3, 1)
+        bar = gate_bar(dummy_gates[0] - 1.5, dummy_gates[0] + 1.5, edge, side)
+        rect("met1", dummy_columns[0] - 0.16, bar - 0.115, dummy_columns[1] + 0.16, bar + 0.115)
+        for column in dummy_columns:
+            rect("met1", column - 0.16, bar, column + 0.16, MIDDLE)
+
+    # tail half: 3 x W=10 beside each row, drains on cs, sources on vdd
+    tail_y = y + 2.5 if side > 0 else y
+    tail_columns, tail_gates = transistor(PX + 1.21, tail_y, 10, 1, 3)
+    tail_bar = gate_bar(tail_gates[0] - 0.5, tail_gates[-1] + 0.5, edge, side)
+    for column in tail_columns[::2]:
+        via1(column, tracks["cs"])
+    for column in tail_columns[1::2]:
+        rect("met1", column - 0.16, tail_y + 5, column + 0.16, MIDDLE)
+    line(tracks["cs"], [tail_columns[0], columns[-1]], 0.4)
+    rect("psdm", PX + 1.085, y - 0.125, DUMMY_RIGHT + 3.965, y + 12.625)
+    rect("lvtn", DUMMY_LEFT - 0.3, y - 0.18, DUMMY_RIGHT + 4.14, y + 12.68)
+    row_tracks.append(tracks | gate_tracks)
+    tail_bars.append((tail_gates, tail_bar))
+
+# joins between the rows, and the tail's gates to the vbp track
+VBP_TRACK = ROW1 + 12.5 + 2.15
+(upper_gates, upper_bar), (lower_gates, lower_bar) = tail_bars
+drop(upper_gates[0] + 0.55, upper_bar, VBP_TRACK)
+via1(lower_gates[1], lower_bar)
+riser(lower_gates[1], lower_bar, VBP_TRACK)
+for net, riser_x in (("cs", CS_RISER), ("inp", INP_RISER), ("inn", INN_RISER)):
+    riser(riser_x, row_tracks[1][net], row_tracks[0][net])
+for net, riser_x in (("o1", O1_RISER), ("x", X_RISER)):
+    riser(riser_x, sd_y[net], row_tracks[0][net])
+    via2(riser_x, row_tracks[1][net])
+    via2(riser_x, M_X if net == "x" else M_O1)
+via2(X_RISER, M_GATE)
+
+# Trim DAC: one character per unit site, bottom row last; d is a dummy unit with every terminal on vdd
+# every bit is symmetric about the centre site, which holds b0; the dummies ring the array
+TRIM_MAP = [
+    "ddddddddddddd",
+    "d43434243434d",
+    "dd424101424dd",
+    "d43434243434d",
+    "ddddddddddddd",
+]
+UNIT_NET = {"0": "b0", "1": "b1", "2": "b2", "3": "b3", "4": "b4"}
+TX, TY = NX + NW + 5.0, NY
+PITCH, UNIT_W, UNIT_L, SDH, CHANNEL = 1.69, 0.86, 11.0, 0.42, 2.0
+BIT_SPINE = {net: TX - 0.6 - 0.7 * i for i, net in enumerate(sorted(set(UNIT_NET.values())))}
+VBP_SPINE = min(BIT_SPINE.values()) - 0.7
+rows = TRIM_MAP[::-1]
+columns = len(rows[0])
+col_x = [TX + 1.41 + c * PITCH for c in range(columns)]
+RIGHT = col_x[-1] + UNIT_W
+
+# rows alternate so that two rows share a source strip and the next two face each other across a bit channel
+spans, y = [], TY + 6.5
+for r in range(len(rows)):
+    if r % 2 == 0:
+        spans.append(((y, y + SDH), (y + SDH, y + SDH + UNIT_L), (y + SDH + UNIT_L, y + 2 * SDH + UNIT_L)))
+        y += 2 * SDH + UNIT_L
+    else:
+        spans.append(((y + UNIT_L, y + UNIT_L + SDH), (y, y + UNIT_L), spans[r - 1][2]))
+        y += UNIT_L + SDH + CHANNEL
+array_top = max(max(drain[1], source[1]) for drain, gate, source in spans)
+ring(TX, TY, RIGHT + 1.41, array_top + 1.41, "n")
+TRIM_RING_LEFT, TRIM_RING_RIGHT = TX + 0.08, RIGHT + 1.33
+rect("psdm", col_x[0] - 0.125, spans[0][0][0] - 0.125, RIGHT + 0.125, array_top + 0.125)
+
+for r in range(0, len(rows), 2):
+    upper = r + 1 if r + 1 < len(rows) else r
+    for x in col_x:
+        rect("diff", x, spans[r][0][0], x + UNIT_W, max(spans[upper][0][1], spans[r][2][1]))
+
+# source strips, tied to the ring at both ends
+for source in sorted({span[2] for span in spans}):
+    middle = (source[0] + source[1]) / 2
+    for x in col_x:
+        cuts("licon", x + 0.06, middle - 0.085, x + 0.8, middle + 0.085, 0.17, 0.17)
+        cuts("mcon", x + 0.1, middle - 0.085, x + 0.76, middle + 0.085, 0.17, 0.19)
+    rect("li", TRIM_RING_LEFT, middle - 0.085, TRIM_RING_RIGHT, middle + 0.085)
+    rect("met1", TX + 0.03, middle - 0.145, RIGHT + 1.38, middle + 0.145)
+
+# drains: units to the bit tracks of their channel, dummies to the ring in li
+channels = {}
+for r in range(1, len(rows), 2):
+    low, high = spans[r][0][1], (spans[r + 1][0][0] if r + 1 < len(rows) else spans[r][0][1] + CHANNEL)
+    nets = sorted({UNIT_NET[char] for row in rows[r:r + 2] for char in row if char != "d"})
+    channels[r] = {net: (low + high) / 2 + 0.55 * (i - (len(nets) - 1) / 2) for i, net in enumerate(nets)}
+bit_stubs = {}
+for r, row in enumerate(rows):
+    drain = spans[r][0]
+    middle = (drain[0] + drain[1]) / 2
+    for c, char in enumerate(row):
+        x = col_x[c]
+        cuts("licon", x + 0.06, middle - 0.085, x + 0.8, middle + 0.085, 0.17, 0.17)
+        if char == "d":
+            left = all(one == "d" for one in row[:c + 1])
+            assert left or all(one == "d" for one in row[c:]), "a dummy unit must touch the ring along its row"
+            rect("li", TRIM_RING_LEFT if left else x + 0.095, middle - 0.085, x + 0.765 if left else TRIM_RING_RIGHT, middle + 0.085)
+            continue
+        net, up = UNIT_NET[char], r % 2 == 1
+        track = channels[r if up else r - 1][net]
+        stub = x + UNIT_W / 2 + (-0.23 if up else 0.23)
+        rect("li", x + 0.095, middle - 0.085, x + 0.765, middle + 0.085)
+        rect("mcon", stub - 0.085, middle - 0.085, stub + 0.085, middle + 0.085)
+        drop(stub, middle - 0.145 if up else middle + 0.145, track)
+        bit_stubs.setdefault((track, net), []).append(stub)
+for (track, net), stubs in bit_stubs.items():
+    line(track, stubs + [BIT_SPINE[net]])
+    via2(BIT_SPINE[net], track)
+
+# gates: one poly band per run of like sites; a unit band is contacted in the gap beside it, a dummy band at the ring
+vbp_lines = {}
+for r, row in enumerate(rows):
+    low, high = spans[r][1]
+    middle = (low + high) / 2
+    c = 0
+    while c < columns:
+        end = c
+        while end + 1 < columns and (row[end + 1] == "d") == (row[c] == "d"):
+            end += 1
+        net = "vdd" if row[c] == "d" else "vbp"
+        left, right, contacts = col_x[c] - 0.13, col_x[end] + UNIT_W + 0.13, []
+        if c == 0 or net == "vbp":
+            left = col_x[c] - (0.485 if c == 0 else 0.49)
+            contacts.append(left + 0.08)
+        if end == columns - 1 or net == "vbp":
+            right = col_x[end] + UNIT_W + (0.485 if end == columns - 1 else 0.49)
+            contacts.append(right - 0.25)
+        rect("poly", left, low, right, high)
+        for x in contacts:
+            cuts("licon", x, middle - 0.5, x + 0.17, middle + 0.5, 0.17, 0.17)
+            rect("npc", x - 0.1, middle - 0.6, x + 0.27, middle + 0.6)
+            if net == "vdd":
+                rect("li", TRIM_RING_LEFT if x < col_x[0] else x, middle - 0.58, x + 0.17 if x < col_x[0] else TRIM_RING_RIGHT, middle + 0.58)
+                continue
+            rect("li", x, middle - 0.58, x + 0.17, middle + 0.58)
+            rect("mcon", x, middle - 0.485, x + 0.17, middle - 0.315)
+            rect("met1", x + 0.085 - 0.16, middle - 0.545, x + 0.085 + 0.16, middle + 0.16)
+            via1(x + 0.085, middle)
+            vbp_lines.setdefault(middle, []).append(x + 0.085)
+        c = end + 1
+for middle, xs in vbp_lines.items():
+    line(middle, xs + [VBP_SPINE], 0.4)
+    via2(VBP_SPINE, middle)
+
+# trim5 inverter PMOS, beside the switches
+columns_inv, gates_inv = transistor(TX + 1.41, SY, 0.84, 0.15, 1, 0.6)
+rect("psdm", TX + 1.285, SY - 0.125, TX + 2.885, SY + 0.965)
+rect("met1", TX + 0.03, SY + 0.3, columns_inv[0], SY + 0.6)
+drop(columns_inv[1], SY + 0.8, sd_y["trim5b"])
+drop(gates_inv[0], gate_bar(gates_inv[0], gates_inv[0], SY, -1), gate_y["trim5"])
+taps["trim5b"].append(columns_inv[1])
+taps["gtrim5"].append(gates_inv[0])
+
+# Wiring between the groups
+
+TOP = array_top + 1.41
+line(VBP_TRACK, [upper_gates[0] + 0.55, lower_gates[1], VBP_SPINE], 0.4)
+via2(VBP_SPINE, VBP_TRACK)
+rect("met3", VBP_SPINE - 0.2, min(vbp_lines), VBP_SPINE + 0.2, TOP)
+for net, x in BIT_SPINE.items():
+    taps[net].append(x)
+    via2(x, sd_y[net])
+    rect("met3", x - 0.2, sd_y[net], x + 0.2, max(track for track, one in bit_stubs if one == net))
+taps["x"].append(X_RISER)
+taps["o1"].append(O1_RISER)
+taps["gtrim5b"].append(taps["gtrim5b"][0] + 0.5)
+taps["trim5b"].append(taps["gtrim5b"][-1])
+riser(taps["gtrim5b"][-1], gate_y["trim5b"], sd_y["trim5b"])
+for net in ["trim0", "trim1", "trim2", "trim3", "trim4", "trim5"]:
+    x = taps["g" + net][0] + 0.375
+    via2(x, gate_y[net])
+    rect("met3", x - 0.2, NY, x + 0.2, gate_y[net])
+    label("met3", net, x, NY + 0.2)
+    taps["g" + net].append(x)
+for net in SD_TRACKS:
+    line(sd_y[net], taps[net])
+for net in GATE_TRACKS:
+    line(gate_y[net], taps["g" + net])
+rect("met1", PX + PW - 0.38, PY + PH - 0.38, TX + 0.38, PY + PH - 0.03)
+
+# Ports and probed nets
+
+for net, x in (("inp", INP_RISER), ("inn", INN_RISER)):
+    rect("met3", x - 0.2, row_tracks[0][net], x + 0.2, TOP)
+    label("met3", net, x, TOP - 0.2)
+label("met3", "vbp", VBP_SPINE, TOP - 0.2)
+rect("met3", 12.0, TOP - 2.0, 12.4, TOP)
+label("met3", "vbn", 12.2, TOP - 0.2)
+label("met3", "cs", CS_RISER, (row_tracks[0]["cs"] + row_tracks[1]["cs"]) / 2)
+label("met3", "o1", O1_RISER, PY - 0.3)
+label("met3", "x", X_RISER, PY - 0.3)
+label("met1", "vdd", PX + 0.2, PY + PH / 2)
+label("met1", "vss", NX + 0.2, NY + NH / 2)
+
+layout.write(sys.argv[1])
