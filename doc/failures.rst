@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing Romad, with its cause and the fix that now stands.
-Figures come from ``signoff sim`` runs of the named bench at the named corner, on the schematic.
+Figures come from ``signoff sim`` runs of the named bench at the named corner, on the schematic
+until the core was drawn and with the extracted core where that is named.
 
 First-stage gain of a short pair
 --------------------------------
@@ -57,3 +58,112 @@ M5 off, and the gate-drain capacitance of the 360 um wide M6 kicks vbp, which ha
 current for a while. A 2 pF MIM capacitor from vbp to vdd was tried against the kick and made it
 worse (1030 ns at ss_cold, over the 1000 ns limit), because the bias must then charge it as well.
 It was taken out again. The figure stands at 800 ns, inside the limit.
+
+Output released from vss overshoots
+-----------------------------------
+
+With the output clamp of the wake repairs in place but o1 still clamped at vss, the wake bench
+gave vout 0.36 V over its final value at vin 0.25 V at tt (0.02 V at 0.65 V). At the release M5
+is off until the first stage has charged o1 to its gate voltage, and M6 meanwhile drives the
+4 pF alone. o1 is now held until the release at the gate voltage of M5 by a replica of M5 at its
+current density, and the overshoot is 0.012 V at 0.25 V and 0.016 V at 0.65 V (wake bench, tt,
+extracted core). The clamp on vout
+also ends the output swing of the entry above: vout no longer runs to vdd while the bias wakes.
+
+Start-up overshoot
+------------------
+
+The start-up latch's injector fed vbn from vdd through a fixed device, so the bias ran 113% over
+its final current at tt after a pd release (wake and start benches, the bias as it stood before
+the wake repairs). The injector is now a small pfet_01v8 from kp, the supply node of the kick
+gate, which run turns off, and a weak pull on vbp carries vbp through the range where the PMOS
+mirror is off: 0.1% on the start bench and 0% on the wake bench at tt.
+
+The first CI run of the overshoot rows then failed at the crossing ff, 1.98 V, -40 C with high
+resistors: 23.7% on both benches. There the final current is least and the injector (a pfet_01v8
+W = 0.42, L = 1) strongest, and the latch lets go about 130 ns after the bias has passed 90%.
+Doubling the latch's mirror moved that by only 8 ns. The injector went to L = 2, which gives 14.4%
+there, and costs 60 ns of bias start at ss_cold (662 ns) and 90 ns at ss, 1.62 V, 85 C (690 ns),
+start and wake benches. A longer vbp pull as well (L = 12) gave 9.7%, but the bias took 300 ns
+more to reach 90% at ss_cold (a diagnostic copy of the wake deck).
+
+Release before the bias has settled
+-----------------------------------
+
+The weaker injector left the bias slowest at ss, 1.62 V, 85 C with low resistors, where its final
+current is largest. The release timer let go with the bias at 92% of its final current, and vbp
+then moved 20.03 mV as the bias settled, over the project's 20 mV row (second CI run, crossings,
+wake bench). The timer capacitor went from 242 to 288 fF: 15.6 mV there, and the wake at ss_cold
+from 1155 to 1208 ns (wake bench).
+
+Short pd pulse with a strong vbn park switch
+--------------------------------------------
+
+With the vbn park switch at W = 1, L = 0.5, a 5 ns pd pulse on an awake driver emptied vbn faster
+than vbp rose, vbp stayed low enough to hold the start-up latch's run node, and the wake after the
+pulse took 1263 ns at ss_cold. With W = 0.42, L = 4 it takes 757 ns (a copy of the mode bench with
+a 5 ns pulse, ss_cold, extracted core).
+
+Output noise over its budget
+----------------------------
+
+The noise bench gave 222 uV rms at tt and 279 uV at ff_hot against the project's 200 uV row. The
+device shares from the same deck showed the mirror load as the largest part (44% at tt), ahead of
+the divider (19%) and the pair (15%): the weak-inversion mirror had a gm of 245 uS against 177 uS
+for the pair. Three attempts were made, each judged first by the DC gain at fs, 1.62 V, 85 C, where
+the pair is shortest of headroom.
+
+1. Each mirror device got a 5 kohm res_high_po source resistor (37 mV at tt) and went from W = 40
+   to W = 20 um. The noise fell to 193 uV at tt and 237 uV at ff_hot, the gain at the crossing rose
+   from 67.7 to 69.3 dB because the mirror's output resistance went up, and the phase margin rose by
+   2 deg. A 10 kohm resistor gave 182 and 221 uV but took V_SD of the inn device at the crossing to
+   0.11 V and the gain to 65.9 dB, and the wider W = 40 mirror put its doublet near the crossover
+   (52.2 deg at ff_hot). This attempt is kept.
+2. Rf and Rg from 40 to 20 kohm on top of attempt 1: 183 uV at tt, 223 uV at ff_hot, but the gain
+   at the crossing fell to 67.8 dB, under the 68 dB the review asks for, and 301 ns of settling at
+   ss_cold. Stage 2 could not recover the gain without a longer, slower M5. Taken back.
+3. Tail current from 30 to 45 uA with Cc from 2 to 3 pF on top of attempt 1, so that gm1 rises and
+   the crossover holds: 168 uV at tt and 205 uV at ff_hot, 68.6 dB at the crossing, but settling
+   at tt rose from 203 to 270 ns, the supply by 15 uA and Cc's area by half, and the trim units
+   would have to grow with gm1. With Cc at 2.45 pF the settling was 251 ns and the noise 225 uV at
+   ff_hot, and tail 50 uA with Cc 2.6 pF gave 223 uV. Taken back.
+
+The noise stays over 200 uV at ff_hot only (237 uV), where kT and the loop bandwidth are highest,
+and the row is listed as pending with that figure. What is left scales with the loop bandwidth,
+which the settling row needs.
+
+Trimmed drift
+-------------
+
+The trimmed drift is a stretch row (3 uV/C). The first circuit gave -5.9 to 4.8 uV/C over the 30
+samples at tt, because the units sit on vbp: the step is I_unit/gm1, and with a near-weak-inversion
+pair that is proportional to absolute temperature. The degenerated mirror of the noise fix made it
+-13.4 to 5.5 uV/C. Its diode side sits 91.5 mV above o1 at tt (72.5 mV at -40 C, 109.7 mV at
+85 C), from the 38 mV of degeneration and a mirror current density five times that of M5, and
+through the drain conductance of the pair and mirror that gives every part about -0.9 mV of
+systematic offset, drifting by -4.3 uV/C cold and -7.5 uV/C hot. A trim step of any temperature
+coefficient scales with the code, so it cannot cancel a drift that every part shares. Three attempts
+were made in copies of romad_core, each run with the trim bench over 30 samples at tt.
+
+1. A unit current of V/R, the K7 correction: R is 30 res_high_po segments of the width of Rs, V is
+   V_SG of an lvt pfet (W = 2, L = 6) held across R by a follower loop, and the current reaches a
+   16-unit diode bank through a 5:3 NMOS mirror. The step then moves by 1 to 3% from 27 C to either
+   end, against -19% and +14% before, and the spread of drift across the samples fell from 19 to
+   4 uV/C. But the step no longer hides the mirror's shared drift, and every sample misses: -9.8 to
+   -6.1 uV/C. Range 9.86 mV at least, step 0.33 mV, 3 uA more supply.
+2. Attempt 1 with a pedestal of seven vbp units feeding x at every code, a PTAT offset of about
+   +2.5 mV against the mirror's drift: 1.8 to 3.7 uV/C, 6 samples outside. The mirror's drift is
+   twice as steep hot as cold, and a PTAT pedestal is straight, so the cold end overshoots.
+3. Six pedestal units, 32 resistor segments and an L = 8 um V_SG device: -2.9 to 2.5 uV/C on the
+   30 samples, none outside. The same attempt on the leaf netlists as they stood when it started
+   (which changes the mismatch draws) gave -3.4 to 2.5 uV/C, one sample outside. Its follower loop
+   rang at 5 MHz until a 0.25 pF MIM damped it, it needs 31 dummy devices on vbp to keep the load
+   that the settling relies on, the range sigma rose to 2.8% against the 2% budget, the function
+   error at tt went from 3 to 9 uV and the supply by 4.3 uA.
+
+None of the three was taken into the product. The third meets the row on one set of draws and
+misses it on another, it cancels a systematic drift with a pedestal that was balanced at tt only,
+and it costs the range budget. The root cause is the gap between x and o1, and a mirror that closes
+it costs the DC gain margin: W = 60, L = 1 with a 2.9 kohm degeneration brings
+the gap to 2 mV but the gain at fs, 1.62 V, 85 C to 66.1 dB, and W = 40, L = 1.5 leaves 40 mV and
+67.8 dB. The row stays listed as pending with the figure of the circuit as built.
