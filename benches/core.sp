@@ -29,7 +29,7 @@ Ix2 0 x2 dc 0 ac 0
 
 .control
 save v(xdut.xamp.xcore.cs) v(xdut.xamp.o1) v(xdut.xamp.x) v(vout) v(x2) i(vo12)
-set vsd_worst = 10
+let vsd_min_v = 10
 foreach level 0.25 0.65
   alter vin dc=$level
   op
@@ -45,12 +45,7 @@ foreach level 0.25 0.65
   echo "vsd_inp_v_$end = $&vsd_inp"
   echo "vsd_inn_v_$end = $&vsd_inn"
 
-  if vsd_inp < $vsd_worst
-    set vsd_worst = "$&vsd_inp"
-  end
-  if vsd_inn < $vsd_worst
-    set vsd_worst = "$&vsd_inn"
-  end
+  let vsd_min_v = min(vsd_min_v, min(vsd_inp, vsd_inn))
 
   * first-stage transconductance, o1 conductance and the mirror's input conductance, at 1 kHz
   alter vinp2 dc=$level
@@ -75,6 +70,6 @@ foreach level 0.25 0.65
   let gx = 1e6/mag(v(x2))
   echo "gx_us_$end = $&gx"
 end
-echo "vsd_min_v = $vsd_worst"
+echo "vsd_min_v = $&vsd_min_v"
 .endc
 .end

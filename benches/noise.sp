@@ -22,19 +22,9 @@ setplot noise2
 let total_uv = onoise_total*1e6
 echo "noise_uv_rms = $&total_uv"
 
-* every integrated contribution, for the core's shares (benches/noise_shares.py)
+* every integrated contribution, for the shares of the divider and the core (benches/noise_shares.py)
 set filetype=ascii
 write noise_total.raw
 
-* divider share: body and heads of the eight res_high_po units, which also shows that the
-* kit's poly resistors are noisy in .noise
-let divider = 0
-foreach unit xrf1 xrf2 xrf3 xrf4 xrg1 xrg2 xrg3 xrg4
-  let divider = divider + onoise_total_r.xdut.xfb.{$unit}.x0.rbody^2 + onoise_total_r.xdut.xfb.{$unit}.x0.rhead^2
-end
-let divider_uv = sqrt(divider)*1e6
-let divider_pct = 100*divider/onoise_total^2
-echo "noise_divider_uv_rms = $&divider_uv"
-echo "noise_divider_pct = $&divider_pct"
 .endc
 .end

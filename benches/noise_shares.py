@@ -1,6 +1,7 @@
-"""Shares of the core's devices in the output noise, from the noise bench's integrated noise plot.
+"""Shares of the divider and the core's devices in the output noise, from the noise bench's
+integrated noise plot.
 
-The extracted core renumbers its devices, so they are grouped by device type, which extraction
+The divider is every res_high_po unit of romad_fb. The extracted core renumbers its devices, so they are grouped by device type, which extraction
 keeps: the pair is the core's only pfet_01v8_lvt, the mirror its nfet_01v8_lvt with the
 res_high_po degeneration, and the rest (pfet_01v8 tail and trim units, nfet_01v8 switches) is
 printed as one share (tail_trim).
@@ -14,6 +15,7 @@ from pathlib import Path
 
 RAW = "noise_total.raw"
 CORE = "xdut.xamp.xcore."
+DIVIDER = "xdut.xfb."
 MOS = re.compile(r"onoise_total\.m\.(?P<path>\S+)\.msky130_fd_pr__(?P<type>[a-z0-9_]+)")
 RESISTOR = re.compile(r"onoise_total_r\.(?P<path>\S+)\.(rbody|rhead)")
 GROUPS = {"pfet_01v8_lvt": "pair", "nfet_01v8_lvt": "mirror", "resistor": "mirror",
@@ -57,13 +59,17 @@ def read_raw(path):
 
 
 def shares(vectors):
-    """Integrated output noise of each group of core devices, in V rms, and the total."""
+    """Integrated output noise of the divider and each group of core devices, in V rms, and the total."""
     if "onoise_total" not in vectors or vectors["onoise_total"] <= 0:
         raise NoiseError("the plot has no positive onoise_total")
-    power = {"pair": 0.0, "mirror": 0.0, "tail_trim": 0.0}
+    power = {"divider": 0.0, "pair": 0.0, "mirror": 0.0, "tail_trim": 0.0}
     found = dict.fromkeys(power, 0)
     for name, value in vectors.items():
         mos, resistor = MOS.fullmatch(name), RESISTOR.fullmatch(name)
+        if resistor and resistor.group("path").startswith(DIVIDER):
+            power["divider"] += value ** 2
+            found["divider"] += 1
+            continue
         match = mos or resistor
         if not match or not match.group("path").startswith(CORE):
             continue
@@ -73,9 +79,9 @@ def shares(vectors):
         group = GROUPS[kind]
         power[group] += value ** 2
         found[group] += 1
-    for group in ("pair", "mirror"):
+    for group in ("divider", "pair", "mirror"):
         if not found[group]:
-            raise NoiseError(f"no {group} device of the core in the plot")
+            raise NoiseError(f"no {group} device in the plot")
     return {group: math.sqrt(value) for group, value in power.items()}, vectors["onoise_total"]
 
 

@@ -22,9 +22,10 @@ of the R and S rows are from the schematic, before the core was drawn.
      - serious
      - Pair wells at vdd. M5 and the mirror are nfet_01v8_lvt near weak inversion, so o1 and x sit
        near 0.5 V. The pair is L = 3 um for intrinsic gain at the hot end.
-     - Loop bench prints V_SD and V_DSsat of the pair at both inputs at every corner (ff_hot:
-       0.48 V against 0.17 V) and the dc_gain row (71.8 dB at ff_hot). Crossing fs 1.62 V 85 C:
-       0.33 V, 67.7 dB.
+     - Loop bench on the schematic, before the core was drawn: V_SD and V_DSsat of the pair at
+       both inputs (ff_hot: 0.48 V against 0.17 V) and the dc_gain row (71.8 dB at ff_hot);
+       crossing fs 1.62 V 85 C: 0.33 V, 67.7 dB. On the extracted core, the core bench's row
+       pair_headroom (L1) and the loop bench's V_SD.
    * - R2
      - a 10 mV guard in the trim search is narrower than the trim itself, so every part stops
      - serious
@@ -38,8 +39,9 @@ of the R and S rows are from the schematic, before the core was drawn.
      - serious
      - Pair 300 um2 a side (0.89 mV), nfet_01v8_lvt mirror 240 um2 a side (0.73 mV with
        gm_mirror/gm1 of 1.5), 1.15 mV in all.
-     - Trim bench offset_mv, 30 samples at tt: sigma 1.20 mV. Loop bench prints gm of pair and
-       mirror. ``make mismatch``, 300 samples: sigma 1.05 mV.
+     - Trim bench offset_mv, 30 samples at tt: sigma 1.20 mV. ``make mismatch``, 300 samples:
+       sigma 1.05 mV. The loop bench printed gm of pair and mirror on the schematic; on the
+       extracted core the core bench prints the first-stage gm (L1).
    * - R4
      - rising slew budgeted without Cc and at tt currents, settling near 440 ns at ss_cold
      - serious

@@ -46,8 +46,8 @@ Start-up branch of the bias
 A weak pull-up with a detector drew about 130 nA all the time and took 390 ns to start the bias.
 It was replaced by a latch that injects current into vbn until the PMOS mirror runs. With the
 injector fed from vbp, the bias stuck at 2.5 uA at ss_cold, because the injector held vbp at vbn
-and the latch never saw the mirror current. The injector is now fed from vdd, and what remains once
-the bias runs is 0.3 to 3 nA of leakage.
+and the latch never saw the mirror current. The injector was then fed from vdd; it drove the bias
+past its final current, and the injector that stands is in Start-up overshoot below.
 
 Bias start slowed by the output swing
 -------------------------------------
@@ -57,7 +57,8 @@ release, against 245 ns on the block bench. The output runs from vss to vdd whil
 M5 off, and the gate-drain capacitance of the 360 um wide M6 kicks vbp, which halves the bias
 current for a while. A 2 pF MIM capacitor from vbp to vdd was tried against the kick and made it
 worse (1030 ns at ss_cold, over the 1000 ns limit), because the bias must then charge it as well.
-It was taken out again. The figure stands at 800 ns, inside the limit.
+It was taken out again. The figure stood at 800 ns, inside the limit, until the output clamp of
+the wake repairs (Output released from vss overshoots) ended the swing.
 
 Output released from vss overshoots
 -----------------------------------

@@ -22,9 +22,10 @@ def raw_text(vectors):
 
 
 def plot():
-    """Pair 3 and 4 uV (5 in all), mirror 6 uV with an 8 uV resistor (10 in all), tail 2 uV, total 20 uV."""
+    """Pair 3 and 4 uV (5 in all), mirror 6 uV with an 8 uV resistor (10 in all), tail 2 uV,
+    divider 7 and 24 uV units (25 in all), total 40 uV."""
     return {
-        "onoise_total": 20e-6,
+        "onoise_total": 40e-6,
         f"onoise_total.m.{CORE}.x0.msky130_fd_pr__pfet_01v8_lvt": 3e-6,
         f"onoise_total.m.{CORE}.x0.msky130_fd_pr__pfet_01v8_lvt.id": 2.9e-6,
         f"onoise_total.m.{CORE}.x7.msky130_fd_pr__pfet_01v8_lvt": 4e-6,
@@ -34,6 +35,8 @@ def plot():
         f"onoise_total.m.{CORE}.x1.msky130_fd_pr__pfet_01v8": 2e-6,
         "onoise_total.m.xdut.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt": 9e-6,
         "onoise_total_r.xdut.xfb.xrf1.x0.rbody": 7e-6,
+        "onoise_total_r.xdut.xfb.xrg4.x0.rhead": 24e-6,
+        "onoise_total_r.xdut.xfb.xrg4.x0.rhead_thermal": 24e-6,
         f"inoise_total.m.{CORE}.x0.msky130_fd_pr__pfet_01v8_lvt": 1e-3,
     }
 
@@ -42,7 +45,8 @@ def test_known_shares(tmp_path):
     path = tmp_path / "noise_total.raw"
     path.write_text(raw_text(plot()))
     groups, total = shares(read_raw(path))
-    assert total == pytest.approx(20e-6)
+    assert total == pytest.approx(40e-6)
+    assert groups["divider"] == pytest.approx(25e-6)
     assert groups["pair"] == pytest.approx(5e-6)
     assert groups["mirror"] == pytest.approx(10e-6)
     assert groups["tail_trim"] == pytest.approx(2e-6)
@@ -52,7 +56,7 @@ def test_order_does_not_matter(tmp_path):
     path = tmp_path / "noise_total.raw"
     path.write_text(raw_text(dict(reversed(list(plot().items())))))
     groups, _ = shares(read_raw(path))
-    assert (groups["pair"], groups["mirror"]) == pytest.approx((5e-6, 10e-6))
+    assert (groups["divider"], groups["pair"], groups["mirror"]) == pytest.approx((25e-6, 5e-6, 10e-6))
 
 
 def test_command_prints_percent(tmp_path):
@@ -61,8 +65,9 @@ def test_command_prints_percent(tmp_path):
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["noise_pair_pct"]) == pytest.approx(6.25)
-    assert float(figures["noise_mirror_pct"]) == pytest.approx(25.0)
+    assert float(figures["noise_divider_pct"]) == pytest.approx(39.06, abs=0.01)
+    assert float(figures["noise_pair_pct"]) == pytest.approx(1.562, abs=0.001)
+    assert float(figures["noise_mirror_pct"]) == pytest.approx(6.25)
     assert float(figures["noise_mirror_uv_rms"]) == pytest.approx(10.0)
 
 
@@ -77,7 +82,7 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path, damage):
     text = raw_text(plot())
     if damage == "count":
-        text = text.replace("No. Variables: 11", "No. Variables: 12")
+        text = text.replace("No. Variables: 13", "No. Variables: 14")
     elif damage == "value":
         text = text.replace("4e-06", "4e-0x")
     else:
@@ -97,4 +102,10 @@ def test_unknown_core_device_fails():
 def test_core_without_pair_fails():
     vectors = {name: value for name, value in plot().items() if "pfet_01v8_lvt" not in name}
     with pytest.raises(NoiseError, match="no pair"):
+        shares(vectors)
+
+
+def test_plot_without_divider_fails():
+    vectors = {name: value for name, value in plot().items() if ".xfb." not in name}
+    with pytest.raises(NoiseError, match="no divider"):
         shares(vectors)

@@ -141,7 +141,7 @@ The production trim is `python3 -m romad_trim` (see romad_trim/README.md). It ne
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
 | layout/ | the klayout.db script that draws romad_core, and the script that renders its picture |
-| benches/ | plain ngspice decks: function, settle, loop, wake, start, mode, idd, psrr, noise (with noise_shares.py, which groups the core's noise by device type), core |
+| benches/ | plain ngspice decks: function, settle, loop, wake, start, mode, idd, psrr, noise (with noise_shares.py, which groups the output noise into the divider's units and the core's device types), core |
 | romad_trim/ | the production trim procedure |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs under tests/cases/, planted faults under tests/faults/ |
