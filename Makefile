@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test check signoff sim layout picture mismatch accuracy clean
+.PHONY: all run test check signoff sim layout model picture mismatch accuracy distortion clean
 
 all: check
 
@@ -40,7 +40,14 @@ build/gds/romad_core.gds: layout/romad_core.py
 picture: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/romad_core.gds doc/romad_core.png
 
-check: test layout signoff
+# the Verilog-A model, compiled for ngspice; signoff/romad.toml loads it
+model: build/model/romad.osdi
+
+build/model/romad.osdi: model/romad.va
+	mkdir -p build/model
+	openvaf model/romad.va -o $@
+
+check: test layout model signoff
 
 # runs outside CI, recorded in Runs outside CI (doc/)
 mismatch:
@@ -58,6 +65,19 @@ accuracy:
 	for bench in $(ACCURACY_BENCHES); do for corner in tt ss_cold ff_hot; do \
 		$(SIGNOFF) sim build/accuracy/romad_accuracy.toml $${bench}_fine --corner $$corner | head -1; \
 	done; done
+
+# 10 kHz sine over the whole output range: 16 periods on the model, 4 periods on the transistors as its check
+DISTORTION_CORNERS := tt ss_cold ff_hot
+distortion: layout model
+	mkdir -p build/distortion
+	printf '%s\n' 'include = "signoff/romad.toml"' '' '[[bench]]' 'name = "sine"' 'deck = "benches/sine.sp"' \
+		'post = "python3 -m romad_model.spectrum \"$$SIGNOFF_DIR/vout.txt\" --frequency 10e3"' '' \
+		'[[bench]]' 'name = "sine_model"' 'command = "python3 -m romad_model --sine"' 'cell = "romad_core"' \
+		> build/distortion/romad_distortion.toml
+	for corner in $(DISTORTION_CORNERS); do \
+		$(SIGNOFF) sim build/distortion/romad_distortion.toml sine --corner $$corner --out build/distortion/sine_$$corner | head -1; \
+		$(SIGNOFF) sim build/distortion/romad_distortion.toml sine_model --corner $$corner --out build/distortion/model_$$corner | head -1; \
+	done
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,0 +1,1 @@
+"""Behavioural model of the Romad ADC driver and its measurements."""

@@ -1,0 +1,237 @@
+"""The model bench: block runs at one corner, the model's parameters, and the model against the transistors."""
+
+import argparse
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, fit, spectrum
+from .spice import BenchError, need, run, table, write_init
+
+LEVELS = (0.25, 0.45, 0.65)
+CODES = (0, 1, -1, 2, -2, 4, -4, 8, -8, 16, -16)
+OSDI = "build/model/romad.osdi"
+
+# every parameter of the card, with the unit and scale it is printed in
+PRINTED = {
+    "a0": ("a0", 1), "fp1": ("fp1_hz", 1), "fp2": ("fp2_hz", 1), "fz": ("fz_hz", 1), "cc": ("cc_pf", 1e12),
+    "cin": ("cin_pf", 1e12), "vmid": ("vmid_v", 1), "vcm_mid": ("vcm_mid_v", 1), "isat": ("isat_ua", 1e6),
+    "isource": ("isource_ua", 1e6), "isink": ("isink_ma", 1e3), "headroom": ("headroom_v", 1),
+    "footroom": ("footroom_v", 1), "gm1_k1": ("gm1_k1", 1), "gm1_k2": ("gm1_k2", 1), "gout_k1": ("gout_k1", 1),
+    "gout_k2": ("gout_k2", 1), "vos0": ("vos0_uv", 1e6), "vos_k1": ("vos_k1_uv_per_v", 1e6),
+    "vos_k2": ("vos_k2_uv_per_v2", 1e6), "trim_w0": ("trim_w0_uv", 1e6), "trim_w1": ("trim_w1_uv", 1e6),
+    "trim_w2": ("trim_w2_uv", 1e6), "trim_w3": ("trim_w3_uv", 1e6), "trim_w4": ("trim_w4_uv", 1e6),
+    "tau_wake": ("tau_wake_ns", 1e9), "iq": ("iq_ua", 1e6), "gpark": ("gpark_ms", 1e3),
+}
+
+# not shown by any block run: M5 never limits a falling step, and the rails are the model's own
+FIXED = {"isink": 5e-3, "headroom": 0.2, "footroom": 0.05}
+
+
+def check_parameters(parameters):
+    """Every parameter of the card present and a finite number, the poles ordered and the zero in the left half-plane."""
+    missing = [name for name in PRINTED if name not in parameters]
+    if missing:
+        raise BenchError("model parameters missing: " + ", ".join(missing))
+    for name, value in parameters.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"model parameter {name} = {value!r} is not a finite number")
+    for name in ("a0", "fp1", "fp2", "fz", "cc", "isat", "isource", "isink", "tau_wake", "gpark"):
+        if parameters[name] <= 0:
+            raise BenchError(f"model parameter {name} = {parameters[name]:g} must be positive")
+    if not parameters["fp1"] < parameters["fp2"]:
+        raise BenchError(f"poles out of order: fp1 {parameters['fp1']:g} Hz is not below fp2 {parameters['fp2']:g} Hz")
+    return parameters
+
+
+def write_card(path, parameters):
+    check_parameters(parameters)
+    values = " ".join(f"{name}={parameters[name]:.9g}" for name in PRINTED if name != "cin")
+    Path(path).write_text(f"* romad model card, fitted by the model bench\n.subckt romad_fit vdd vss inp inn out pd trim5 trim4 trim3 trim2 trim1 trim0\n"
+                          f"Namp vdd vss inp inn out pd trim5 trim4 trim3 trim2 trim1 trim0 romad_card\n"
+                          f"Cinn inn vss {parameters['cin']:.6g}\nCinp inp vss {parameters['cin']:.6g}\n"
+                          f".model romad_card romad {values}\n.ends romad_fit\n")
+
+
+def read_parameters(path):
+    """A parameters.csv that the bench wrote (name,value); a missing file, a garbled line or a missing name fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"parameter file {path} not found")
+    parameters = {}
+    with path.open(newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["name", "value"]:
+        raise BenchError(f"{path} does not begin with the header name,value")
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != 2:
+            raise BenchError(f"{path}, line {number}: expected name,value")
+        try:
+            parameters[row[0]] = float(row[1])
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: {row[1]!r} is not a number") from None
+    return check_parameters(parameters)
+
+
+def write_parameters(path, parameters):
+    with Path(path).open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["name", "value"])
+        for name in PRINTED:
+            writer.writerow([name, f"{parameters[name]:.9g}"])
+
+
+def fit_parameters(folder, header, netlist, root, vdd):
+    """Runs the blocks at this corner and returns the card's parameters and the fit's own figures."""
+    found = run(folder, "open_loop", decks.open_loop(header, netlist, root))
+    gm5, i6, rz, cc, iq, vout_mid, cin = need(found, ("gm5", "i6", "rz", "cc", "iq", "vout_mid", "cin"), "open_loop")
+    response = table(folder / "open_loop.txt", 2)
+    zero = fit.zero_from_stage2(rz, cc, gm5)
+    a0, fp1, fp2, misfit_db, misfit_deg = fit.fit_poles(response[:, 0], response[:, 1] + 1j * response[:, 2], zero)
+
+    found = run(folder, "closed_loop", decks.closed_loop_dc(header, netlist, root, vdd, CODES))
+    sweep = table(folder / "closed_loop.txt", 3)
+    vin, vid, vout, o1 = sweep.T
+    by_code = {code: value for code, value in zip(CODES, need(found, [f"vout_code_{code:+d}" for code in CODES], "closed_loop"))}
+    closed_gain = (np.interp(LEVELS[-1], vin, vout) - np.interp(LEVELS[0], vin, vout)) / (LEVELS[-1] - LEVELS[0])
+    weights, step = fit.trim_table(by_code, closed_gain)
+
+    levels = [(level, float(np.interp(level, vin, o1))) for level in LEVELS]
+    found = run(folder, "first_stage", decks.first_stage(header, netlist, root, levels))
+    gm1 = need(found, [f"gm1_{index}" for index in range(3)], "first_stage")
+    gm1_k1, gm1_k2 = fit.quadratic(LEVELS, gm1, LEVELS[1])
+
+    # gain against output level at a fixed input level: the integrator's leak conductance goes as 1/A
+    run(folder, "output_level", decks.output_level(header, netlist, root))
+    shifted = table(folder / "output_level.txt", 2)
+    shifted = shifted[np.argsort(shifted[:, 2])]
+    out_levels = np.interp(LEVELS, vin, vout)
+    gain = fit.gain_against_output(shifted[:, 1], shifted[:, 2], out_levels)
+    gout_k1, gout_k2 = fit.quadratic(out_levels, 1 / gain, vout_mid)
+
+    # what the closed-loop input error holds beyond the leak is the offset against input level
+    g0 = 2 * math.pi * fp1 * cc
+    x = out_levels - vout_mid
+    leak = g0 * (x + gout_k1 * x ** 2 / 2 + gout_k2 * x ** 3 / 3)
+    y = np.asarray(LEVELS) - LEVELS[1]
+    transconductance = 2 * math.pi * a0 * fp1 * cc * (1 + gm1_k1 * y + gm1_k2 * y ** 2)
+    offset = leak / transconductance - np.interp(LEVELS, vin, vid)
+    vos_k2, vos_k1, vos0 = np.polyfit(y, offset, 2)
+
+    found = run(folder, "step", decks.step(header, netlist, root))
+    slew = fit.slew(*need(found, ("slew_rise", "slew_fall"), "step"))
+    found = run(folder, "wake", decks.wake(header, netlist, root))
+    tau_wake, wake_ns, release = need(found, ("tau_wake", "wake_ns", "release"), "wake")
+
+    # the clamp on out lets go where isource s = gpark (1 - s)^2 vmid, at the bias fraction of the circuit's release
+    awake = 1 - math.exp(-release / tau_wake)
+    if not 0 < awake < 1:
+        raise BenchError(f"release at {release * 1e9:.1f} ns with a bias time constant of {tau_wake * 1e9:.1f} ns")
+    gpark = i6 * awake / ((1 - awake) ** 2 * vout_mid)
+
+    parameters = {
+        "a0": a0, "fp1": fp1, "fp2": fp2, "fz": zero, "cc": cc, "cin": cin, "vmid": vout_mid, "vcm_mid": LEVELS[1],
+        "isat": slew * cc, "isource": i6, **FIXED, "gm1_k1": gm1_k1, "gm1_k2": gm1_k2, "gout_k1": gout_k1,
+        "gout_k2": gout_k2, "vos0": float(vos0), "vos_k1": float(vos_k1), "vos_k2": float(vos_k2), **{f"trim_w{bit}": weight for bit, weight in enumerate(weights)},
+        "tau_wake": tau_wake, "iq": iq, "gpark": gpark,
+    }
+    extra = {"model_trim_step_uv": step * 1e6, "fit_misfit_db": misfit_db, "fit_misfit_deg": misfit_deg,
+             "slew_v_per_us": slew / 1e6, "release_ns": release * 1e9, "wake_transistors_ns": wake_ns, "gm5_ms": gm5 * 1e3, "rz_ohm": rz, "closed_gain": closed_gain,
+             **{f"gm1_{index}_us": value * 1e6 for index, value in enumerate(gm1)},
+             **{f"gain_{index}_db": 20 * math.log10(value) for index, value in enumerate(gain)}}
+    return check_parameters(parameters), extra
+
+
+def compare(folder, header, netlist, root, card):
+    """The settle stimulus through the transistors and through the model; settling times and the two records."""
+    records = {}
+    times = {}
+    for name, text in (("settle_transistors", decks.settle_transistors(header, netlist, root)),
+                       ("settle_model", decks.settle_model(header, root, card))):
+        found = run(folder, name, text)
+        rise, fall = need(found, ("settle_rise_ns", "settle_fall_ns"), name)
+        times[name] = max(rise, fall)
+        records[name] = table(folder / f"{name}.txt", 1)
+    grid = np.arange(0, 4.5e-6, 1e-9)
+    with (folder / "settle_compare.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_ns", "transistors_v", "model_v"])
+        transistors = np.interp(grid, *records["settle_transistors"].T)
+        model = np.interp(grid, *records["settle_model"].T)
+        for row in zip(grid * 1e9, transistors, model):
+            writer.writerow([f"{row[0]:.1f}", f"{row[1]:.7f}", f"{row[2]:.7f}"])
+    return times["settle_transistors"], times["settle_model"]
+
+
+def arguments(argv):
+    environ = os.environ
+    options = argparse.ArgumentParser(prog="python3 -m romad_model",
+                                      description="Fit the Romad model at one corner and compare its settling with the transistors.")
+    options.add_argument("--header", default=environ.get("SIGNOFF_HEADER"), help="kit header (default $SIGNOFF_HEADER)")
+    options.add_argument("--netlist", default=environ.get("SIGNOFF_NETLIST"), help="romad_core netlist (default $SIGNOFF_NETLIST)")
+    options.add_argument("--dir", default=environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    options.add_argument("--vdd", default=environ.get("SIGNOFF_VDD"), help="supply in V (default $SIGNOFF_VDD)")
+    options.add_argument("--osdi", default=OSDI, help=f"compiled model (default {OSDI})")
+    options.add_argument("--sine", action="store_true", help="also run the 10 kHz distortion record on the model")
+    return options.parse_args(argv)
+
+
+def inputs(options):
+    def existing(path, what):
+        if not path:
+            raise BenchError(f"no {what} given")
+        if not Path(path).is_file():
+            raise BenchError(f"{what} {path} not found")
+        return Path(path).resolve()
+
+    header = existing(options.header, "header ($SIGNOFF_HEADER)")
+    netlist = existing(options.netlist, "netlist ($SIGNOFF_NETLIST)")
+    osdi = existing(options.osdi, "compiled model (make model)")
+    if not options.dir or not Path(options.dir).is_dir():
+        raise BenchError(f"run folder {options.dir!r} not found ($SIGNOFF_DIR)")
+    try:
+        vdd = float(options.vdd)
+    except (TypeError, ValueError):
+        raise BenchError(f"supply {options.vdd!r} is not a number ($SIGNOFF_VDD)") from None
+    for cell in decks.CELLS:
+        existing(cell, "cell")
+    return header, netlist, osdi, Path(options.dir).resolve(), vdd
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        header, netlist, osdi, folder, vdd = inputs(options)
+        root = Path.cwd().resolve()
+        write_init(folder, osdi)
+        parameters, extra = fit_parameters(folder, header, netlist, root, vdd)
+        write_parameters(folder / "parameters.csv", parameters)
+        card = folder / "romad_fit.lib"
+        write_card(card, parameters)
+        transistors, model = compare(folder, header, netlist, root, card)
+        (extra["wake_model_ns"],) = need(run(folder, "wake_model", decks.wake_model(header, root, card)), ("wake_ns",), "wake_model")
+        if options.sine:
+            run(folder, "sine_model", decks.sine_model(header, root, card))
+            distortion = spectrum.measure(folder / "sine_model.txt", 10e3)
+    except spectrum.SpectrumError as error:
+        print(f"romad_model: error: sine record: {error}", file=sys.stderr)
+        return 1
+    except BenchError as error:
+        print(f"romad_model: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"settle_error_pct = {100 * (model - transistors) / transistors:.4g}")
+    print(f"settle_transistors_ns = {transistors:.5g}")
+    print(f"settle_model_ns = {model:.5g}")
+    for name, value in extra.items():
+        print(f"{name} = {value:.6g}")
+    for name, (printed, scale) in PRINTED.items():
+        print(f"{printed} = {parameters[name] * scale:.6g}")
+    if options.sine:
+        for name, value in distortion.items():
+            print(f"model_{name} = {value:.6g}")
+    return 0

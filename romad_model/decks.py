@@ -1,0 +1,314 @@
+"""ngspice decks of the model bench: the block runs that give the parameters, and the settle stimulus."""
+
+CELLS = ("cells/romad_bias.spice", "cells/romad_stage2.spice", "cells/romad_pd.spice", "cells/romad_fb.spice",
+         "cells/romad_amp.spice", "cells/romad.spice")
+
+M5 = "@m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt"
+M6 = "@m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8"
+RZ = "@r.xamp.xstage2.xrza.x0"
+CC = "@c.xamp.xstage2.xcc.c1[capacitance]"
+
+TRIM_PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+
+# time from the pd release at 100 ns to vout within 160 uV of its final value
+WAKE_MEASURE = """meas tran final avg v(vout) from=2.8u to=3u
+let err = abs(v(vout) - final)
+meas tran t_out when err=160u fall=last from=100n to=3u
+let wake_ns = (t_out - 100n)*1e9
+echo "wake_ns = $&wake_ns"
+"""
+
+# the settle bench's stimulus: 0.8 V output steps at 0.5 us and 2.5 us through 2 kohm
+SETTLE_INPUT = "pwl(0 0.25 500n 0.25 505n 0.65 2500n 0.65 2505n 0.25)"
+SETTLE_MEASURE = """
+meas tran final_rise avg v(vout) from=2.3u to=2.5u
+meas tran final_fall avg v(vout) from=4.3u to=4.5u
+let err = abs(v(vout) - final_rise)
+meas tran t_rise when err=160u fall=last from=0.5u to=2.5u
+let err = abs(v(vout) - final_fall)
+meas tran t_fall when err=160u fall=last from=2.5u to=4.5u
+let settle_rise = (t_rise - 500n)*1e9
+let settle_fall = (t_fall - 2500n)*1e9
+echo "settle_rise_ns = $&settle_rise"
+echo "settle_fall_ns = $&settle_fall"
+linearize v(vout)
+wrdata {name}.txt v(vout)
+"""
+
+
+def _head(title, header, netlist, root):
+    lines = [f"* romad model bench: {title}", f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{root}/{cell}"' for cell in CELLS]
+    return "\n".join(lines) + "\n"
+
+
+def _trim_sources(levels=None):
+    levels = levels or {}
+    return "\n".join(f"V{pin} {pin} 0 {levels.get(pin, 0)}" for pin in TRIM_PINS) + "\n"
+
+
+def open_loop(header, netlist, root, vin=0.45):
+    """romad_amp with the divider and 4 pF on out; inn is held at AC ground through a 1 GH choke and 1 F."""
+    return _head("open-loop AC at mid-scale", header, netlist, root) + f"""
+Vdd vdd 0 {{vdd}}
+Vin inp 0 dc {vin} ac 1
+Vpd pd 0 0
+{_trim_sources()}Xamp vdd 0 inp ina out pd {' '.join(TRIM_PINS)} romad_amp
+Xfb out inn 0 romad_fb
+Lopen ina inn 1e9
+Copen ina ground 1
+Vground ground 0 dc 0 ac 0
+Cs out 0 4p
+
+.control
+save v(out) v(inn) i(vdd) i(vground) {M5}[gm] {M6}[id] {RZ}.rhead[resistance] {RZ}.rbody[resistance] {CC}
+op
+let gm5 = {M5}[gm]
+let i6 = abs({M6}[id])
+let rz = ({RZ}.rhead[resistance] + {RZ}.rbody[resistance])/5
+let cc = {CC}
+let iq = -i(vdd)
+echo "gm5 = $&gm5"
+echo "i6 = $&i6"
+echo "rz = $&rz"
+echo "cc = $&cc"
+echo "iq = $&iq"
+let vout_mid = v(out)
+echo "vout_mid = $&vout_mid"
+ac dec 20 1 1g
+let are = real(v(out))
+let aim = imag(v(out))
+wrdata open_loop.txt are aim
+
+* input capacitance at inn, from the current into the pin at 1 MHz with inp at AC ground
+alter vin acmag=0
+alter vground acmag=1
+ac lin 1 1meg 1meg
+let cin = abs(imag(i(vground)))/(2*pi*1e6)
+echo "cin = $&cin"
+.endc
+.end
+"""
+
+
+def closed_loop_dc(header, netlist, root, vdd, codes):
+    """romad at gain 2: a DC sweep of vin over the input range, then the operating point against trim code."""
+    text = _head("closed-loop DC and trim", header, netlist, root) + f"""
+Vdd vdd 0 {{vdd}}
+Vin vin 0 dc 0.45
+Vpd pd 0 0
+{_trim_sources()}Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad
+Cs vout 0 4p
+
+.control
+save v(vin) v(vout) v(xdut.inn) v(xdut.xamp.o1)
+dc vin 0.25 0.65 0.01
+let vid = v(vin) - v(xdut.inn)
+let o1 = v(xdut.xamp.o1)
+wrdata closed_loop.txt vid v(vout) o1
+alter vin dc=0.45
+"""
+    for code in codes:
+        bits = [int(code > 0)] + [(abs(code) >> bit) & 1 for bit in range(4, -1, -1)]
+        text += "".join(f"alter v{pin} dc={vdd * level:g}\n" for pin, level in zip(TRIM_PINS, bits))
+        text += f'op\nlet vout_code = v(vout)\necho "vout_code_{code:+d} = $&vout_code"\n'
+    return text + ".endc\n.end\n"
+
+
+def output_level(header, netlist, root):
+    """romad_amp with its divider, inp fixed at mid-scale and a DC shift between the divider and inn that moves out
+    over its range: the input difference against the output level at a fixed input level."""
+    return _head("gain against output level", header, netlist, root) + f"""
+Vdd vdd 0 {{vdd}}
+Vin inp 0 dc 0.45
+Vpd pd 0 0
+{_trim_sources()}Xamp vdd 0 inp ina out pd {' '.join(TRIM_PINS)} romad_amp
+Xfb out inn 0 romad_fb
+Vshift ina inn dc 0
+Cs out 0 4p
+
+.control
+save v(inp) v(ina) v(out)
+dc vshift 0.21 -0.21 -0.01
+let vid = v(inp) - v(ina)
+wrdata output_level.txt vid v(out)
+.endc
+.end
+"""
+
+
+def first_stage(header, netlist, root, levels):
+    """The core with its bias, o1 held at its closed-loop level: the output current against the input difference."""
+    text = _head("first-stage transconductance", header, netlist, root) + f"""
+Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Vpdb pdb 0 {{vdd}}
+{_trim_sources()}Xbias vdd 0 pd pdb vbp vbn romad_bias
+Xcore vdd 0 inp inn vbp vbn x o1 {' '.join(TRIM_PINS)} romad_core
+Vcm cm 0 dc 0.45
+Vdiff inp cm dc 0
+Vneg inn cm dc 0
+Vo1 o1 0 dc 0.5
+
+.control
+save i(vo1)
+"""
+    for index, (vcm, o1) in enumerate(levels):
+        text += f"""alter vcm dc={vcm}
+alter vo1 dc={o1}
+dc vdiff -1m 1m 1m
+let gm1 = -(i(vo1)[2] - i(vo1)[0])/2m
+echo "gm1_{index} = $&gm1"
+"""
+    return text + ".endc\n.end\n"
+
+
+def step(header, netlist, root):
+    """romad at gain 2, a 0.4 V input step each way with 1 ns edges and no source resistance: the slew."""
+    return _head("large step", header, netlist, root) + f"""
+.option reltol=1e-5 method=gear
+Vdd vdd 0 {{vdd}}
+Vin vin 0 pwl(0 0.25 100n 0.25 101n 0.65 1100n 0.65 1101n 0.25)
+Vpd pd 0 0
+{_trim_sources()}Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad
+Cs vout 0 4p
+
+.control
+save v(vout)
+tran 0.1n 2.1u 0 0.5n
+meas tran high avg v(vout) from=0.9u to=1.1u
+meas tran low avg v(vout) from=1.9u to=2.1u
+let v30 = low + 0.3*(high - low)
+let v70 = low + 0.7*(high - low)
+meas tran r30 when v(vout)=v30 rise=1 from=100n
+meas tran r70 when v(vout)=v70 rise=1 from=100n
+meas tran f70 when v(vout)=v70 fall=1 from=1.1u
+meas tran f30 when v(vout)=v30 fall=1 from=1.1u
+let slew_rise = 0.4*(high - low)/(r70 - r30)
+let slew_fall = 0.4*(high - low)/(f30 - f70)
+echo "slew_rise = $&slew_rise"
+echo "slew_fall = $&slew_fall"
+.endc
+.end
+"""
+
+
+def wake(header, netlist, root):
+    """romad released from power-down at 100 ns with the bias at zero: the bias current on Rs against time."""
+    return _head("wake", header, netlist, root) + f"""
+.option reltol=1e-5 method=gear
+Vdd vdd 0 {{vdd}}
+Vin vin_src 0 0.45
+Rin vin_src vin 2k
+Vpd pd_src 0 pwl(0 {{vdd}} 100n {{vdd}} 101n 0)
+Rpd pd_src pd 1k
+{_trim_sources()}Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad
+Cs vout 0 4p
+
+.control
+save v(vout) v(xdut.xamp.xbias.rs) v(xdut.xamp.xpd.hold)
+tran 0.1n 3u 0 0.5n
+let vdd_half = @vdd[dc]/2
+meas tran t_hold when v(xdut.xamp.xpd.hold)=$&vdd_half fall=1 from=100n
+let release = t_hold - 100n
+echo "release = $&release"
+meas tran rs_final avg v(xdut.xamp.xbias.rs) from=2.8u to=3u
+let rs63 = 0.632*rs_final
+meas tran t63 when v(xdut.xamp.xbias.rs)=rs63 rise=1 from=100n
+let tau_wake = t63 - 100n
+echo "tau_wake = $&tau_wake"
+{WAKE_MEASURE}.endc
+.end
+"""
+
+
+def settle_transistors(header, netlist, root):
+    return _head("settle, transistors", header, netlist, root) + f"""
+.option reltol=1e-5 method=gear
+Vdd vdd 0 {{vdd}}
+Vin vin_src 0 {SETTLE_INPUT}
+Rin vin_src vin 2k
+Vpd pd 0 0
+{_trim_sources()}Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad
+Cs vout 0 4p
+
+.control
+save v(vout)
+tran 0.1n 4.5u 0 0.5n
+{SETTLE_MEASURE.format(name="settle_transistors")}.endc
+.end
+"""
+
+
+def settle_model(header, root, card):
+    """The same stimulus on the model at the place of romad_amp, with the kit's divider."""
+    return f"""* romad model bench: settle, model
+.include "{header}"
+.include "{root}/cells/romad_fb.spice"
+.include "{card}"
+.option reltol=1e-5 method=gear
+Vdd vdd 0 {{vdd}}
+Vin vin_src 0 {SETTLE_INPUT}
+Rin vin_src vin 2k
+Vpd pd 0 0
+{_trim_sources()}Xamp vdd 0 vin inn vout pd {' '.join(TRIM_PINS)} romad_fit
+Xfb vout inn 0 romad_fb
+Cs vout 0 4p
+
+.control
+save v(vout)
+tran 0.1n 4.5u 0 0.5n
+{SETTLE_MEASURE.format(name="settle_model")}.endc
+.end
+"""
+
+
+def sine_model(header, root, card, periods=16):
+    """The distortion record on the model: a 10 kHz sine over the whole output range at gain 2 into 4 pF,
+    one period to settle and then a whole number of periods on a 50 ns grid."""
+    stop = (periods + 1) * 100
+    return f"""* romad model bench: 10 kHz sine, model
+.include "{header}"
+.include "{root}/cells/romad_fb.spice"
+.include "{card}"
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
+Vdd vdd 0 {{vdd}}
+Vin vin_src 0 sin(0.45 0.2 10k)
+Rin vin_src vin 2k
+Vpd pd 0 0
+{_trim_sources()}Xamp vdd 0 vin inn vout pd {' '.join(TRIM_PINS)} romad_fit
+Xfb vout inn 0 romad_fb
+Cs vout 0 4p
+
+.control
+save v(vout)
+tran 50n {stop}u 100u 50n
+linearize v(vout)
+wrdata sine_model.txt v(vout)
+.endc
+.end
+"""
+
+
+def wake_model(header, root, card):
+    """The wake deck's release on the model."""
+    return f"""* romad model bench: wake, model
+.include "{header}"
+.include "{root}/cells/romad_fb.spice"
+.include "{card}"
+.option reltol=1e-5 method=gear
+Vdd vdd 0 {{vdd}}
+Vin vin_src 0 0.45
+Rin vin_src vin 2k
+Vpd pd_src 0 pwl(0 {{vdd}} 100n {{vdd}} 101n 0)
+Rpd pd_src pd 1k
+{_trim_sources()}Xamp vdd 0 vin inn vout pd {' '.join(TRIM_PINS)} romad_fit
+Xfb vout inn 0 romad_fb
+Cs vout 0 4p
+
+.control
+save v(vout)
+tran 0.1n 3u 0 0.5n
+{WAKE_MEASURE}.endc
+.end
+"""

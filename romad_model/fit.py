@@ -1,0 +1,165 @@
+"""Model parameters from block runs: the pole fit, the slew, the trim table and the nonlinearities from three levels."""
+
+import math
+
+import numpy as np
+
+from .spice import BenchError
+
+# largest misfit of the pole fit that still stands for the circuit at the crossover
+MISFIT_DB = 2.0
+MISFIT_DEG = 10.0
+
+
+def two_pole(frequency, gain, zero):
+    """a0 (1 + s/wz) / ((1 + s/w1) (1 + s/w2)) at the given frequencies."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return lambda a0, f1, f2: a0 * (1 + s / (2 * np.pi * zero)) / ((1 + s / (2 * np.pi * f1)) * (1 + s / (2 * np.pi * f2)))
+
+
+def crossing(frequency, gain, level):
+    """First frequency where |gain| falls through level, interpolated in log-log."""
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise BenchError(f"the open-loop gain never falls through {level:g} inside the sweep")
+    k = below[0]
+    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
+    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+    return float(np.exp(x0 + (np.log(level) - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def fit_poles(frequency, gain, zero, beta=0.5, band=2.0, iterations=60):
+    """Gain and both poles of the open-loop response, up to band times the loop crossover (|A beta| = 1).
+
+    Above the crossover the circuit holds more than two poles (the mirror doublet, the wiring), so the fit
+    stops there and its second pole carries their phase at the crossover, where the settling is decided.
+    Returns a0, f1, f2 and the largest misfit in dB and degrees inside the band."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or len(frequency) != len(gain) or len(frequency) < 10:
+        raise BenchError("the open-loop response needs at least ten points of frequency and gain")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise BenchError("the open-loop response is not a clean sweep (frequency not rising, or a gain of zero or nan)")
+    if zero <= 0:
+        raise BenchError(f"the compensation zero at {zero:g} Hz is not in the left half-plane")
+
+    crossover = crossing(frequency, gain, 1 / beta)
+    keep = frequency <= band * crossover
+    f, measured = frequency[keep], gain[keep]
+    if len(f) < 10:
+        raise BenchError("fewer than ten points below the fit's band edge")
+    target = np.log(measured)
+    target = np.concatenate([target.real, np.unwrap(target.imag)])
+
+    # start: a0 from the lowest point, f1 from the crossover, f2 from the phase there
+    a0 = abs(measured[0])
+    unity = crossing(frequency, gain, 1.0)
+    f1 = unity / a0
+    phase = np.angle(measured[np.argmin(abs(f - crossover))], deg=True)
+    excess = max(5.0, min(80.0, -phase - 90 + math.degrees(math.atan(crossover / zero))))
+    f2 = crossover / math.tan(math.radians(excess))
+    p = np.log([a0, f1, f2])
+
+    def residual(p):
+        model = np.log(two_pole(f, measured, zero)(*np.exp(p)))
+        model = np.concatenate([model.real, np.unwrap(model.imag)])
+        return model - target
+
+    damping = 1e-3
+    r = residual(p)
+    for _ in range(iterations):
+        jacobian = np.empty((len(r), 3))
+        for k in range(3):
+            dp = np.zeros(3)
+            dp[k] = 1e-6
+            jacobian[:, k] = (residual(p + dp) - r) / 1e-6
+        normal = jacobian.T @ jacobian
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ r)
+        trial = residual(p + step)
+        if trial @ trial < r @ r:
+            p, r = p + step, trial
+            damping = max(damping / 3, 1e-9)
+            if np.max(np.abs(step)) < 1e-9:
+                break
+        else:
+            damping *= 10
+            if damping > 1e9:
+                break
+    else:
+        raise BenchError(f"the pole fit did not converge in {iterations} steps")
+
+    a0, f1, f2 = np.exp(p)
+    if not (np.isfinite(a0) and 0 < f1 < f2):
+        raise BenchError(f"the pole fit gave a0 {a0:g}, f1 {f1:g} Hz, f2 {f2:g} Hz, not two ordered poles")
+    half = len(r) // 2
+    misfit_db = float(np.max(np.abs(r[:half])) * 20 / math.log(10))
+    misfit_deg = float(np.degrees(np.max(np.abs(r[half:]))))
+    if misfit_db > MISFIT_DB or misfit_deg > MISFIT_DEG:
+        raise BenchError(f"the two-pole fit misses the response by {misfit_db:.2f} dB and {misfit_deg:.1f} deg "
+                         f"below {band:g} times the crossover: more than two poles shape the loop there")
+    return float(a0), float(f1), float(f2), misfit_db, misfit_deg
+
+
+def zero_from_stage2(rz, cc, gm5):
+    """The compensation zero, 1 / (2 pi Cc (Rz - 1/gm5)); a nulling resistor under 1/gm5 puts it in the right half-plane."""
+    if rz <= 0 or cc <= 0 or gm5 <= 0:
+        raise BenchError(f"Rz {rz:g}, Cc {cc:g} and gm5 {gm5:g} must all be positive")
+    if rz * gm5 <= 1:
+        raise BenchError(f"Rz gm5 is {rz * gm5:.3f}: the zero lies in the right half-plane")
+    return 1 / (2 * math.pi * cc * (rz - 1 / gm5))
+
+
+def quadratic(levels, values, centre):
+    """k1, k2 of values / value(centre) = 1 + k1 x + k2 x^2, x = level - centre, through exactly three levels."""
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.shape != (3,) or values.shape != (3,) or len(set(levels)) != 3:
+        raise BenchError("a nonlinearity needs values at three distinct levels")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError(f"a nonlinearity needs three positive values, not {list(values)}")
+    x = levels - centre
+    c2, c1, c0 = np.polyfit(x, values, 2)
+    if c0 <= 0:
+        raise BenchError("the nonlinearity has no positive value at its centre")
+    return float(c1 / c0), float(c2 / c0)
+
+
+def gain_against_output(vid, vout, levels):
+    """Incremental DC gain dvout/dvid at each output level, from a closed-loop sweep: a cubic through vid(vout)."""
+    vid = np.asarray(vid, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if len(vid) != len(vout) or len(vid) < 8 or np.any(np.diff(vout) <= 0):
+        raise BenchError("the closed-loop sweep needs at least eight points with vout rising")
+    slope = np.polyder(np.polyfit(vout, vid, 3))
+    inverse = np.polyval(slope, np.asarray(levels, dtype=float))
+    if np.any(inverse <= 0):
+        raise BenchError("the input error does not rise with the output: no positive DC gain at every level")
+    return 1 / inverse
+
+
+def slew(rise, fall):
+    """One slew rate for the tanh of the first stage: the mean of both directions, which differ by a few percent."""
+    if not (rise > 0 and fall > 0):
+        raise BenchError(f"slew rates {rise:g} and {fall:g} V/s must both be positive")
+    return (rise + fall) / 2
+
+
+def trim_table(vout_by_code, closed_gain):
+    """Input-referred weight of each magnitude bit, with its sign: positive when trim5 = 1 raises vout.
+
+    A wrong-signed step is a figure, not an error; a missing code is."""
+    if not closed_gain > 0:
+        raise BenchError(f"closed-loop gain {closed_gain} is not positive")
+    weights = []
+    for bit in range(5):
+        code = 1 << bit
+        try:
+            up, down = vout_by_code[code], vout_by_code[-code]
+        except KeyError:
+            raise BenchError(f"the operating point at trim code +-{code} is missing") from None
+        if not (math.isfinite(up) and math.isfinite(down)):
+            raise BenchError(f"the operating point at trim code +-{code} is not a number")
+        weights.append((up - down) / 2 / closed_gain)
+    step = sum(weights) / 31
+    return weights, step

@@ -1,0 +1,85 @@
+"""Batch ngspice runs of the model bench, one thread each, and what they print and write."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w+\-]*)\s*=\s*(\S+)\s*$")
+TROUBLE = re.compile(r"^\s*(error|fatal)\b|\berror:|no such (command|device)|interrupted due to error|cannot recover|"
+                     r"timestep too small|unknown subckt|could not find|not available or has zero length|"
+                     r"aren't any circuits|transient op\b|measure .* failed|out of interval", re.I)
+
+
+class BenchError(Exception):
+    """A run or a fit that gives no usable figure."""
+
+
+def write_init(folder, osdi=None):
+    lines = list(INIT)
+    if osdi:
+        lines.append(f"osdi '{Path(osdi).resolve()}'")
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(folder, name, text, timeout=600):
+    """Runs NAME.sp in folder and returns its echoed figures; a failed run, or an error in its log, raises."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice did not finish within {timeout} s") from None
+    log.write_text(done.stdout + done.stderr)
+    lines = (done.stdout + done.stderr).splitlines()
+    trouble = [line.strip() for line in lines if TROUBLE.search(line)]
+    if done.returncode != 0 or trouble:
+        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): " + "; ".join(trouble[:3] or lines[-3:]) + f" (log {log})")
+    return figures(lines, name)
+
+
+def figures(lines, name="run"):
+    found = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise BenchError(f"{name}: '{line.strip()}' is not a number") from None
+    return found
+
+
+def need(found, keys, name):
+    """The named figures of a run, each present and finite."""
+    values = []
+    for key in keys:
+        value = found.get(key)
+        if value is None:
+            raise BenchError(f"{name}: the run printed no {key}")
+        if not np.isfinite(value):
+            raise BenchError(f"{name}: {key} is {value}")
+        values.append(value)
+    return values
+
+
+def table(path, columns):
+    """A wrdata file as an array of rows; wrdata repeats the scale before every vector, so only the first is kept."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path} is garbled: {error}") from None
+    if data.shape[1] != 2 * columns or len(data) < 2:
+        raise BenchError(f"{path} has {data.shape[1]} columns and {len(data)} rows, not {2 * columns} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    return np.column_stack([data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)])

@@ -1,0 +1,189 @@
+import math
+
+import numpy as np
+import pytest
+
+from romad_model import bench, fit, spice
+from romad_model.spice import BenchError
+
+
+def response(a0, f1, f2, fz, frequency=None):
+    frequency = np.logspace(0, 9, 181) if frequency is None else frequency
+    return frequency, fit.two_pole(frequency, None, fz)(a0, f1, f2)
+
+
+def test_two_poles_recovered():
+    frequency, gain = response(6000, 2e3, 18e6, 1e9)
+    a0, f1, f2, misfit_db, misfit_deg = fit.fit_poles(frequency, gain, 1e9)
+    assert a0 == pytest.approx(6000, rel=0.01)
+    assert f1 == pytest.approx(2e3, rel=0.01)
+    assert f2 == pytest.approx(18e6, rel=0.01)
+    assert misfit_db < 0.01 and misfit_deg < 0.1
+
+
+def test_poles_come_back_ordered_whatever_order_made_them():
+    frequency, gain = response(6000, 18e6, 2e3, 1e9)
+    _, f1, f2, _, _ = fit.fit_poles(frequency, gain, 1e9)
+    assert f1 == pytest.approx(2e3, rel=0.01) and f2 == pytest.approx(18e6, rel=0.01)
+
+
+def test_more_poles_at_the_crossover_fail_the_fit():
+    frequency, gain = response(6000, 2e3, 40e6, 1e9)
+    with pytest.raises(BenchError, match="more than two poles"):
+        fit.fit_poles(frequency, gain / (1 + 1j * frequency / 10e6) ** 2, 1e9)
+
+
+def test_swapped_poles_in_a_parameter_set_are_refused(tmp_path):
+    parameters = good_parameters()
+    parameters["fp1"], parameters["fp2"] = parameters["fp2"], parameters["fp1"]
+    with pytest.raises(BenchError, match="out of order"):
+        bench.check_parameters(parameters)
+
+
+def test_response_without_unity_crossing_fails():
+    frequency, gain = response(6000, 2e3, 18e6, 1e9, np.logspace(0, 3, 40))
+    with pytest.raises(BenchError, match="never falls"):
+        fit.fit_poles(frequency, gain, 1e9)
+
+
+def test_garbled_response_fails():
+    frequency, gain = response(6000, 2e3, 18e6, 1e9)
+    gain[50] = np.nan
+    with pytest.raises(BenchError, match="not a clean sweep"):
+        fit.fit_poles(frequency, gain, 1e9)
+    with pytest.raises(BenchError):
+        fit.fit_poles(frequency[::-1], gain[::-1], 1e9)
+
+
+def test_zero_from_stage2():
+    assert fit.zero_from_stage2(400, 2e-12, 5e-3) == pytest.approx(1 / (2 * math.pi * 2e-12 * 200))
+    with pytest.raises(BenchError, match="right half-plane"):
+        fit.zero_from_stage2(150, 2e-12, 5e-3)
+
+
+def test_trim_step_with_its_sign():
+    gain = 2.0
+    right = {code: 0.9 + gain * 0.3e-3 * code for code in (1, -1, 2, -2, 4, -4, 8, -8, 16, -16)}
+    weights, step = fit.trim_table(right, gain)
+    assert step == pytest.approx(0.3e-3, rel=1e-9)
+    assert weights[4] == pytest.approx(16 * 0.3e-3, rel=1e-9)
+
+    # a wrong-signed DAC is a figure, not an error
+    wrong = {code: 0.9 - gain * 0.3e-3 * code for code in right}
+    weights, step = fit.trim_table(wrong, gain)
+    assert step == pytest.approx(-0.3e-3, rel=1e-9)
+
+
+def test_trim_table_refuses_a_missing_or_garbled_code():
+    codes = {code: 0.9 for code in (1, -1, 2, -2, 4, -4, 8, -8, 16)}
+    with pytest.raises(BenchError, match="-16"):
+        fit.trim_table(codes, 2.0)
+    codes[-16] = math.nan
+    with pytest.raises(BenchError, match="not a number"):
+        fit.trim_table(codes, 2.0)
+
+
+def test_quadratic_through_three_levels_in_any_order():
+    levels = [0.25, 0.45, 0.65]
+    values = [2.0 * (1 + 0.5 * (x - 0.45) - 3.0 * (x - 0.45) ** 2) for x in levels]
+    assert fit.quadratic(levels, values, 0.45) == pytest.approx((0.5, -3.0))
+    assert fit.quadratic(levels[::-1], values[::-1], 0.45) == pytest.approx((0.5, -3.0))
+    with pytest.raises(BenchError):
+        fit.quadratic(levels, [1.0, -1.0, 1.0], 0.45)
+    with pytest.raises(BenchError):
+        fit.quadratic(levels[:2], values[:2], 0.45)
+
+
+def test_gain_against_output():
+    vout = np.linspace(0.5, 1.3, 41)
+    # A falls from 8000 at mid-scale towards the rails: dvid/dvout = (1 + 2 (v - 0.9)^2)/8000
+    vid = 1e-3 + ((vout - 0.9) + 2 * (vout - 0.9) ** 3 / 3) / 8000
+    gain = fit.gain_against_output(vid, vout, [0.5, 0.9, 1.3])
+    assert gain == pytest.approx([8000 / 1.32, 8000, 8000 / 1.32], rel=1e-3)
+    with pytest.raises(BenchError, match="positive DC gain"):
+        fit.gain_against_output(-vid, vout, [0.5, 0.9, 1.3])
+
+
+def test_slew_takes_both_directions():
+    assert fit.slew(10e6, 14e6) == pytest.approx(12e6)
+    assert fit.slew(14e6, 10e6) == pytest.approx(12e6)
+    with pytest.raises(BenchError):
+        fit.slew(-10e6, 14e6)
+
+
+def good_parameters():
+    return {"a0": 6790, "fp1": 1973, "fp2": 17.8e6, "fz": 1.05e9, "cc": 2e-12, "cin": 0.7e-12, "vmid": 0.898,
+            "vcm_mid": 0.45, "isat": 23.8e-6, "isource": 179e-6, "isink": 5e-3, "headroom": 0.2, "footroom": 0.05,
+            "gm1_k1": -0.14, "gm1_k2": -0.04, "gout_k1": -0.02, "gout_k2": 0.2, "vos0": -941e-6, "vos_k1": 277e-6,
+            "vos_k2": -658e-6, "trim_w0": 379e-6, "trim_w1": 759e-6, "trim_w2": 1517e-6, "trim_w3": 3035e-6,
+            "trim_w4": 6071e-6, "tau_wake": 212e-9, "iq": 229e-6, "gpark": 10e-3}
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.csv"
+    bench.write_parameters(path, good_parameters())
+    assert bench.read_parameters(path) == pytest.approx(good_parameters(), rel=1e-8)
+
+
+def test_parameter_file_missing_garbled_or_short(tmp_path):
+    with pytest.raises(BenchError, match="not found"):
+        bench.read_parameters(tmp_path / "none.csv")
+
+    path = tmp_path / "parameters.csv"
+    bench.write_parameters(path, good_parameters())
+    text = path.read_text()
+    path.write_text(text.replace("fp2,", "fp2,fast"))
+    with pytest.raises(BenchError, match="not a number"):
+        bench.read_parameters(path)
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("tau_wake")))
+    with pytest.raises(BenchError, match="tau_wake"):
+        bench.read_parameters(path)
+    path.write_text(text.replace("name,value", "parameter,number"))
+    with pytest.raises(BenchError, match="header"):
+        bench.read_parameters(path)
+
+
+def test_card_refuses_a_parameter_that_is_not_a_number(tmp_path):
+    parameters = good_parameters()
+    parameters["isat"] = float("nan")
+    with pytest.raises(BenchError, match="isat"):
+        bench.write_card(tmp_path / "card.lib", parameters)
+    parameters["isat"] = "23u"
+    with pytest.raises(BenchError, match="isat"):
+        bench.write_card(tmp_path / "card.lib", parameters)
+
+
+def test_run_tables(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("0.25 1e-3 0.25 0.5\n0.26 1.1e-3 0.26 0.52\n")
+    assert spice.table(path, 2).tolist() == [[0.25, 1e-3, 0.5], [0.26, 1.1e-3, 0.52]]
+    with pytest.raises(BenchError, match="columns"):
+        spice.table(path, 3)
+    path.write_text("0.25 1e-3 0.25\n0.26 x 0.26 0.52\n")
+    with pytest.raises(BenchError, match="garbled"):
+        spice.table(path, 2)
+    with pytest.raises(BenchError, match="not written"):
+        spice.table(tmp_path / "none.txt", 2)
+
+
+def test_figures_of_a_log():
+    assert spice.figures(["gm5 = 3.7e-3", "noise", "i6 = 1.8e-4"]) == {"gm5": 3.7e-3, "i6": 1.8e-4}
+    with pytest.raises(BenchError, match="not a number"):
+        spice.figures(["gm5 = fast"])
+    with pytest.raises(BenchError, match="no i6"):
+        spice.need({"gm5": 1.0}, ("gm5", "i6"), "open_loop")
+    with pytest.raises(BenchError, match="nan"):
+        spice.need({"gm5": math.nan}, ("gm5",), "open_loop")
+
+
+def test_bench_without_inputs_exits_non_zero(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert "no header" in capsys.readouterr().err
+
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    assert bench.main(["--header", str(header), "--netlist", str(tmp_path / "cells.spice")]) == 1
+    assert "cells.spice not found" in capsys.readouterr().err
