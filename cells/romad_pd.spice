@@ -45,6 +45,22 @@ XPrep rep rep vss vss sky130_fd_pr__nfet_01v8_lvt W=88 L=1 ad=25.52 as=25.52 pd=
 * 40 mV at 350 uA, 1.5 times M6's current at ff_hot, and leaks under 0.1 nA at 1.3 V.
 XCout out hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* well replica
+* The n-well of the input pair sits on vdd and couples the supply into inn, where the 20 kohm
+* divider turns it into an input error. XWc draws a matching current from vdd and the common-gate
+* XWcg passes it into x, so the mirror takes it out of o1 against the error. XWcg holds s still:
+* the same capacitor straight on x cost 6 deg of phase margin, and behind a resistor it slowed
+* the settling. XWcg's gate is pd, not vss, so that s cannot drain into x from the capacitor
+* while pd is high. With the gate on vss the park took 87 ns at tt against 42 ns.
+XWsrc s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWcg x pd s s sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XWc s vdd sky130_fd_pr__cap_mim_m3_1 W=26.8 L=26.8
+
+* o1 return
+* XWbal feeds o1 the current (2.7 uA at tt) that XWsrc feeds x, so the mirror stays balanced. Both are lvt at
+* L = 16, far above threshold on vbp, which keeps their noise low.
+XWbal o1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * wire load
 Cw1 timer vss 3f
 Cw2 hold vss 3f
