@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test check signoff sim layout model picture mismatch accuracy distortion clean
+.PHONY: all run test check signoff sim layout model picture mismatch accuracy distortion datasheet plots clean
 
 all: check
 
@@ -23,10 +23,14 @@ CORNER ?= tt
 sim:
 	$(SIGNOFF) sim signoff/romad.toml $(BENCH) --corner $(CORNER)
 
+# signoff empties build/signoff/NAME at every run of that configuration, so the datasheet keeps copies
 signoff:
+	@mkdir -p build/datasheet
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
+		name=$$(basename $$config .toml); \
+		cp build/signoff/$$name/spec/values.csv build/datasheet/$$name.values.csv; \
 	done
 
 # romad_core, drawn by its script; signoff builds nothing, so check draws it first
@@ -78,6 +82,26 @@ distortion: layout model
 		$(SIGNOFF) sim build/distortion/romad_distortion.toml sine --corner $$corner --out build/distortion/sine_$$corner | head -1; \
 		$(SIGNOFF) sim build/distortion/romad_distortion.toml sine_model --corner $$corner --out build/distortion/model_$$corner | head -1; \
 	done
+
+# datasheet tables, from the copies that the signoff target keeps in build/datasheet
+datasheet:
+	$(PYTHON) doc/datasheet_table.py \
+		--values signoff/romad.toml build/datasheet/romad.values.csv \
+		--values signoff/romad_core.toml build/datasheet/romad_core.values.csv \
+		--crossings signoff/romad_crossings.toml build/datasheet/romad_crossings.values.csv
+
+# datasheet plots: one folder a run under build/plots, two simulations at a time on one thread each.
+# TRIM_RUN=build/signoff/romad.sim.trim plots the 300 samples of make mismatch in place of 30.
+TRIM_RUN ?=
+PLOT_RUNS := settle:tt settle:ss_cold settle:ff_hot loop:tt wake:tt noise:tt model:tt $(if $(TRIM_RUN),,trim:tt)
+plots: layout model
+	mkdir -p build/plots
+	printf '%s\n' $(PLOT_RUNS) | xargs -P 2 -I RUN sh -c '\
+		bench=$${0%%:*}; corner=$${0#*:}; samples=; [ $$bench = trim ] && samples="--samples 30"; \
+		$(SIGNOFF) sim signoff/romad.toml $$bench --corner $$corner $$samples -j 1 --out build/plots/$${bench}_$$corner \
+			> build/plots/$${bench}_$$corner.log \
+			|| echo "plots: $$bench at $$corner failed or missed a row, see build/plots/$${bench}_$$corner.log"' RUN
+	$(PYTHON) doc/plots.py --runs build/plots --trim $(or $(TRIM_RUN),build/plots/trim_tt) --model build/plots/model_tt
 
 clean:
 	rm -rf build .pytest_cache

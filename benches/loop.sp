@@ -82,6 +82,11 @@ foreach level 0.25 0.65
   let tdb = db(loopgain)
   let tph = 180/pi*cph(loopgain)
 
+  * loop gain for the datasheet plots
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_{$end}.dat tdb tph
+
   let fc = -1
   let ph = 1000
   let f180 = -1

@@ -26,5 +26,11 @@ echo "noise_uv_rms = $&total_uv"
 set filetype=ascii
 write noise_total.raw
 
+* output noise density for the datasheet plots
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat onoise_spectrum
+
 .endc
 .end

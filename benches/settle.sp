@@ -53,5 +53,10 @@ echo "slew_fall_v_per_us = $&slew_fall"
 echo "slew_v_per_us = $&slew_v_per_us"
 echo "overshoot_pct = $&overshoot_pct"
 echo "o1_low_v = $&o1_low"
+
+* waveform for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+wrdata settle_vout.dat v(vout)
 .endc
 .end

@@ -19,6 +19,7 @@ Cs vout 0 4p
 
 .control
 save v(vout) v(xdut.xamp.xbias.rs) v(xdut.xamp.xpd.hold) v(xdut.xamp.vbp)
+save v(pd)
 let vdd_half = @vdd[dc]/2
 let wake_ns = 0
 let bias_start_ns = 0
@@ -58,6 +59,11 @@ foreach level low high
   let overshoot = vout_peak - final
   let vbp_step = vbp_worst*1e3
   let bias_overshoot = 100*(rs_peak/rs_final - 1)
+
+  * waveforms for the datasheet plots
+  set wr_singlescale
+  set wr_vecnames
+  wrdata wake_{$level}.dat v(pd) v(vout) v(xdut.xamp.xbias.rs) v(xdut.xamp.vbp)
 
   echo "wake_{$level}_ns = $&wake"
   echo "bias_start_{$level}_ns = $&bias_start"
