@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: check
 
 # whole circuit at typical: the function bench
-run:
+run: layout model
 	$(SIGNOFF) sim signoff/romad.toml function --corner tt
 
 test:
@@ -20,7 +20,7 @@ test:
 # one bench at one corner while designing: make sim BENCH=loop CORNER=ss_cold
 BENCH ?= function
 CORNER ?= tt
-sim:
+sim: layout model
 	$(SIGNOFF) sim signoff/romad.toml $(BENCH) --corner $(CORNER)
 
 # signoff empties build/signoff/NAME at every run of that configuration, so the datasheet keeps copies
@@ -54,12 +54,12 @@ build/model/romad.osdi: model/romad.va
 check: test layout model signoff
 
 # runs outside CI, recorded in Runs outside CI (doc/)
-mismatch:
+mismatch: layout model
 	$(SIGNOFF) sim signoff/romad.toml trim --corner tt --samples 300
 
 # The settling decks again at reltol 1e-6, to show that their figures do not hang on the tolerance.
 ACCURACY_BENCHES := settle function wake
-accuracy:
+accuracy: layout model
 	mkdir -p build/accuracy
 	echo 'include = "signoff/romad.toml"' > build/accuracy/romad_accuracy.toml
 	for bench in $(ACCURACY_BENCHES); do \

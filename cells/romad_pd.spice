@@ -6,6 +6,12 @@
 XIn pdb pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* pdi
+* pd again, buffered on the block's own supply, for the well replica's common-gate gates. Taken
+* straight from the pin, pd reached vout at -21 dB at 1 MHz through the replica capacitor.
+XIn2 pdi pdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp2 pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * release timer
 * XTsrc is a tenth of the bias unit (about 1 uA at tt). 288 fF holds the release until the bias
 * is within about 6% of its final current at ss, 1.62 V, 85 C with low resistors, where it settles
@@ -48,18 +54,21 @@ XCout out hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.
 * well replica
 * The n-well of the input pair sits on vdd and couples the supply into inn, where the 20 kohm
 * divider turns it into an input error. XWc draws a matching current from vdd and the common-gate
-* XWcg passes it into x, so the mirror takes it out of o1 against the error. XWcg holds s still:
-* the same capacitor straight on x cost 6 deg of phase margin, and behind a resistor it slowed
-* the settling. XWcg's gate is pd, not vss, so that s cannot drain into x from the capacitor
-* while pd is high. With the gate on vss the park took 87 ns at tt against 42 ns.
+* XWcg passes it into x, so the mirror takes it out of o1 against the error. The capacitor straight
+* on x cost 6 deg of phase margin, and behind a resistor it slowed the settling. 1.44 pF matches
+* the well of the drawn core; a 10% error leaves about 46 dB at tt.
 XWsrc s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XWcg x pd s s sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XWcg x pdi s s sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XWc s vdd sky130_fd_pr__cap_mim_m3_1 W=26.8 L=26.8
 
 * o1 return
-* XWbal feeds o1 the current (2.7 uA at tt) that XWsrc feeds x, so the mirror stays balanced. Both are lvt at
-* L = 16, far above threshold on vbp, which keeps their noise low.
-XWbal o1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* XWbal feeds o1 through a copy of XWcg the 2.7 uA (tt) that XWsrc feeds x, at the same V_SD, so
+* the mirror stays balanced and the low-frequency rejection holds. Lvt at L = 16 for low noise.
+* The well leak drains s and s2 to vss in a long power-down at 85 C, and both recharge at 2.7 uA
+* after a wake; XWc2 makes s2 recharge as slowly as s, so x and o1 stay matched meanwhile.
+XWbal s2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XWcg2 o1 pdi s2 s2 sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XWc2 s2 vss sky130_fd_pr__cap_mim_m3_1 W=26.8 L=26.8
 
 * wire load
 Cw1 timer vss 3f

@@ -176,7 +176,8 @@ class Result:
         else:
             words = "met"
         if self.crossing_misses:
-            words = (words if words != "met" else "missed") + " and at crossing " + ", ".join(self.crossing_misses)
+            crossings = ", ".join(self.crossing_misses)
+            words = f"met, missed at crossing {crossings}" if words == "met" else f"{words}, and at crossing {crossings}"
         if self.row.stretch:
             words = "stretch, " + words
         if self.pending:

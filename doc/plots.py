@@ -24,6 +24,8 @@ RELEASE_S = 1e-6
 TRIM_LIMIT_UV = 300
 DRIFT_LIMIT_UV_PER_C = 3
 FIGURE = dict(figsize=(6.4, 4.0), dpi=100)
+# what the runs simulate; a change elsewhere (the documents, these plots) leaves the sources clean
+SIMULATED = ("cells", "benches", "layout", "model", "romad_model", "romad_trim", "signoff", "Makefile")
 
 
 class PlotError(Exception):
@@ -212,7 +214,7 @@ def sources():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--"], cwd=ROOT).returncode != 0
+        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", *SIMULATED], cwd=ROOT).returncode != 0
     except (OSError, subprocess.CalledProcessError):
         return "sources unknown"
     return f"sources {commit}" + " dirty" * dirty

@@ -85,15 +85,15 @@ def write_parameters(path, parameters):
             writer.writerow([name, f"{parameters[name]:.9g}"])
 
 
-def fit_parameters(folder, header, netlist, root, vdd):
+def fit_parameters(folder, header, netlist, cells, vdd):
     """Runs the blocks at this corner and returns the card's parameters and the fit's own figures."""
-    found = run(folder, "open_loop", decks.open_loop(header, netlist, root))
+    found = run(folder, "open_loop", decks.open_loop(header, netlist, cells))
     gm5, i6, rz, cc, iq, vout_mid, cin = need(found, ("gm5", "i6", "rz", "cc", "iq", "vout_mid", "cin"), "open_loop")
     response = table(folder / "open_loop.txt", 2)
     zero = fit.zero_from_stage2(rz, cc, gm5)
     a0, fp1, fp2, misfit_db, misfit_deg = fit.fit_poles(response[:, 0], response[:, 1] + 1j * response[:, 2], zero)
 
-    found = run(folder, "closed_loop", decks.closed_loop_dc(header, netlist, root, vdd, CODES))
+    found = run(folder, "closed_loop", decks.closed_loop_dc(header, netlist, cells, vdd, CODES))
     sweep = table(folder / "closed_loop.txt", 3)
     vin, vid, vout, o1 = sweep.T
     by_code = {code: value for code, value in zip(CODES, need(found, [f"vout_code_{code:+d}" for code in CODES], "closed_loop"))}
@@ -101,12 +101,12 @@ def fit_parameters(folder, header, netlist, root, vdd):
     weights, step = fit.trim_table(by_code, closed_gain)
 
     levels = [(level, float(np.interp(level, vin, o1))) for level in LEVELS]
-    found = run(folder, "first_stage", decks.first_stage(header, netlist, root, levels))
+    found = run(folder, "first_stage", decks.first_stage(header, netlist, cells, levels))
     gm1 = need(found, [f"gm1_{index}" for index in range(3)], "first_stage")
     gm1_k1, gm1_k2 = fit.quadratic(LEVELS, gm1, LEVELS[1])
 
     # gain against output level at a fixed input level: the integrator's leak conductance goes as 1/A
-    run(folder, "output_level", decks.output_level(header, netlist, root))
+    run(folder, "output_level", decks.output_level(header, netlist, cells))
     shifted = table(folder / "output_level.txt", 2)
     shifted = shifted[np.argsort(shifted[:, 2])]
     out_levels = np.interp(LEVELS, vin, vout)
@@ -122,9 +122,9 @@ def fit_parameters(folder, header, netlist, root, vdd):
     offset = leak / transconductance - np.interp(LEVELS, vin, vid)
     vos_k2, vos_k1, vos0 = np.polyfit(y, offset, 2)
 
-    found = run(folder, "step", decks.step(header, netlist, root))
+    found = run(folder, "step", decks.step(header, netlist, cells))
     slew = fit.slew(*need(found, ("slew_rise", "slew_fall"), "step"))
-    found = run(folder, "wake", decks.wake(header, netlist, root))
+    found = run(folder, "wake", decks.wake(header, netlist, cells))
     tau_wake, wake_ns, release = need(found, ("tau_wake", "wake_ns", "release"), "wake")
 
     # the clamp on out lets go where isource s = gpark (1 - s)^2 vmid, at the bias fraction of the circuit's release
@@ -146,12 +146,12 @@ def fit_parameters(folder, header, netlist, root, vdd):
     return check_parameters(parameters), extra
 
 
-def compare(folder, header, netlist, root, card):
+def compare(folder, header, netlist, cells, card):
     """The settle stimulus through the transistors and through the model; settling times and the two records."""
     records = {}
     times = {}
-    for name, text in (("settle_transistors", decks.settle_transistors(header, netlist, root)),
-                       ("settle_model", decks.settle_model(header, root, card))):
+    for name, text in (("settle_transistors", decks.settle_transistors(header, netlist, cells)),
+                       ("settle_model", decks.settle_model(header, cells, card))):
         found = run(folder, name, text)
         rise, fall = need(found, ("settle_rise_ns", "settle_fall_ns"), name)
         times[name] = max(rise, fall)
@@ -176,6 +176,8 @@ def arguments(argv):
     options.add_argument("--dir", default=environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     options.add_argument("--vdd", default=environ.get("SIGNOFF_VDD"), help="supply in V (default $SIGNOFF_VDD)")
     options.add_argument("--osdi", default=OSDI, help=f"compiled model (default {OSDI})")
+    options.add_argument("--cells", nargs="*", default=list(decks.CELLS),
+                         help="other leaves and upper levels to include, from the project root")
     options.add_argument("--sine", action="store_true", help="also run the 10 kHz distortion record on the model")
     return options.parse_args(argv)
 
@@ -197,25 +199,25 @@ def inputs(options):
         vdd = float(options.vdd)
     except (TypeError, ValueError):
         raise BenchError(f"supply {options.vdd!r} is not a number ($SIGNOFF_VDD)") from None
-    for cell in decks.CELLS:
-        existing(cell, "cell")
-    return header, netlist, osdi, Path(options.dir).resolve(), vdd
+    cells = [existing(cell, "cell file") for cell in options.cells]
+    if not any(cell.name == "romad_fb.spice" for cell in cells):
+        raise BenchError("the cells hold no romad_fb.spice, which the model's divider needs")
+    return header, netlist, osdi, Path(options.dir).resolve(), vdd, cells
 
 
 def main(argv=None):
     options = arguments(argv)
     try:
-        header, netlist, osdi, folder, vdd = inputs(options)
-        root = Path.cwd().resolve()
+        header, netlist, osdi, folder, vdd, cells = inputs(options)
         write_init(folder, osdi)
-        parameters, extra = fit_parameters(folder, header, netlist, root, vdd)
+        parameters, extra = fit_parameters(folder, header, netlist, cells, vdd)
         write_parameters(folder / "parameters.csv", parameters)
         card = folder / "romad_fit.lib"
         write_card(card, parameters)
-        transistors, model = compare(folder, header, netlist, root, card)
-        (extra["wake_model_ns"],) = need(run(folder, "wake_model", decks.wake_model(header, root, card)), ("wake_ns",), "wake_model")
+        transistors, model = compare(folder, header, netlist, cells, card)
+        (extra["wake_model_ns"],) = need(run(folder, "wake_model", decks.wake_model(header, cells, card)), ("wake_ns",), "wake_model")
         if options.sine:
-            run(folder, "sine_model", decks.sine_model(header, root, card))
+            run(folder, "sine_model", decks.sine_model(header, cells, card))
             distortion = spectrum.measure(folder / "sine_model.txt", 10e3)
     except spectrum.SpectrumError as error:
         print(f"romad_model: error: sine record: {error}", file=sys.stderr)

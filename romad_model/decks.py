@@ -36,10 +36,14 @@ wrdata {name}.txt v(vout)
 """
 
 
-def _head(title, header, netlist, root):
+def _head(title, header, netlist, cells):
     lines = [f"* romad model bench: {title}", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{root}/{cell}"' for cell in CELLS]
+    lines += [f'.include "{cell}"' for cell in cells]
     return "\n".join(lines) + "\n"
+
+
+def _divider(cells):
+    return next(cell for cell in cells if str(cell).endswith("romad_fb.spice"))
 
 
 def _trim_sources(levels=None):
@@ -47,9 +51,9 @@ def _trim_sources(levels=None):
     return "\n".join(f"V{pin} {pin} 0 {levels.get(pin, 0)}" for pin in TRIM_PINS) + "\n"
 
 
-def open_loop(header, netlist, root, vin=0.45):
+def open_loop(header, netlist, cells, vin=0.45):
     """romad_amp with the divider and 4 pF on out; inn is held at AC ground through a 1 GH choke and 1 F."""
-    return _head("open-loop AC at mid-scale", header, netlist, root) + f"""
+    return _head("open-loop AC at mid-scale", header, netlist, cells) + f"""
 Vdd vdd 0 {{vdd}}
 Vin inp 0 dc {vin} ac 1
 Vpd pd 0 0
@@ -91,9 +95,9 @@ echo "cin = $&cin"
 """
 
 
-def closed_loop_dc(header, netlist, root, vdd, codes):
+def closed_loop_dc(header, netlist, cells, vdd, codes):
     """romad at gain 2: a DC sweep of vin over the input range, then the operating point against trim code."""
-    text = _head("closed-loop DC and trim", header, netlist, root) + f"""
+    text = _head("closed-loop DC and trim", header, netlist, cells) + f"""
 Vdd vdd 0 {{vdd}}
 Vin vin 0 dc 0.45
 Vpd pd 0 0
@@ -115,10 +119,10 @@ alter vin dc=0.45
     return text + ".endc\n.end\n"
 
 
-def output_level(header, netlist, root):
+def output_level(header, netlist, cells):
     """romad_amp with its divider, inp fixed at mid-scale and a DC shift between the divider and inn that moves out
     over its range: the input difference against the output level at a fixed input level."""
-    return _head("gain against output level", header, netlist, root) + f"""
+    return _head("gain against output level", header, netlist, cells) + f"""
 Vdd vdd 0 {{vdd}}
 Vin inp 0 dc 0.45
 Vpd pd 0 0
@@ -137,9 +141,9 @@ wrdata output_level.txt vid v(out)
 """
 
 
-def first_stage(header, netlist, root, levels):
+def first_stage(header, netlist, cells, levels):
     """The core with its bias, o1 held at its closed-loop level: the output current against the input difference."""
-    text = _head("first-stage transconductance", header, netlist, root) + f"""
+    text = _head("first-stage transconductance", header, netlist, cells) + f"""
 Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
 Vpdb pdb 0 {{vdd}}
@@ -163,9 +167,9 @@ echo "gm1_{index} = $&gm1"
     return text + ".endc\n.end\n"
 
 
-def step(header, netlist, root):
+def step(header, netlist, cells):
     """romad at gain 2, a 0.4 V input step each way with 1 ns edges and no source resistance: the slew."""
-    return _head("large step", header, netlist, root) + f"""
+    return _head("large step", header, netlist, cells) + f"""
 .option reltol=1e-5 method=gear
 Vdd vdd 0 {{vdd}}
 Vin vin 0 pwl(0 0.25 100n 0.25 101n 0.65 1100n 0.65 1101n 0.25)
@@ -193,9 +197,9 @@ echo "slew_fall = $&slew_fall"
 """
 
 
-def wake(header, netlist, root):
+def wake(header, netlist, cells):
     """romad released from power-down at 100 ns with the bias at zero: the bias current on Rs against time."""
-    return _head("wake", header, netlist, root) + f"""
+    return _head("wake", header, netlist, cells) + f"""
 .option reltol=1e-5 method=gear
 Vdd vdd 0 {{vdd}}
 Vin vin_src 0 0.45
@@ -222,8 +226,8 @@ echo "tau_wake = $&tau_wake"
 """
 
 
-def settle_transistors(header, netlist, root):
-    return _head("settle, transistors", header, netlist, root) + f"""
+def settle_transistors(header, netlist, cells):
+    return _head("settle, transistors", header, netlist, cells) + f"""
 .option reltol=1e-5 method=gear
 Vdd vdd 0 {{vdd}}
 Vin vin_src 0 {SETTLE_INPUT}
@@ -240,11 +244,11 @@ tran 0.1n 4.5u 0 0.5n
 """
 
 
-def settle_model(header, root, card):
+def settle_model(header, cells, card):
     """The same stimulus on the model at the place of romad_amp, with the kit's divider."""
     return f"""* romad model bench: settle, model
 .include "{header}"
-.include "{root}/cells/romad_fb.spice"
+.include "{_divider(cells)}"
 .include "{card}"
 .option reltol=1e-5 method=gear
 Vdd vdd 0 {{vdd}}
@@ -263,13 +267,13 @@ tran 0.1n 4.5u 0 0.5n
 """
 
 
-def sine_model(header, root, card, periods=16):
+def sine_model(header, cells, card, periods=16):
     """The distortion record on the model: a 10 kHz sine over the whole output range at gain 2 into 4 pF,
     one period to settle and then a whole number of periods on a 50 ns grid."""
     stop = (periods + 1) * 100
     return f"""* romad model bench: 10 kHz sine, model
 .include "{header}"
-.include "{root}/cells/romad_fb.spice"
+.include "{_divider(cells)}"
 .include "{card}"
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 Vdd vdd 0 {{vdd}}
@@ -290,11 +294,11 @@ wrdata sine_model.txt v(vout)
 """
 
 
-def wake_model(header, root, card):
+def wake_model(header, cells, card):
     """The wake deck's release on the model."""
     return f"""* romad model bench: wake, model
 .include "{header}"
-.include "{root}/cells/romad_fb.spice"
+.include "{_divider(cells)}"
 .include "{card}"
 .option reltol=1e-5 method=gear
 Vdd vdd 0 {{vdd}}

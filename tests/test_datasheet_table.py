@@ -89,7 +89,7 @@ def test_missed_sample_and_crossing(tmp_path):
     rows = table(out)
     assert dict(zip(rows["row"], rows["trimmed_offset"]))["status"] == "missed in 1 of 3 samples"
     margin = dict(zip(rows["row"], rows["phase_margin"]))
-    assert margin["status"] == "missed and at crossing tt_rlow"
+    assert margin["status"] == "met, missed at crossing tt_rlow"
     assert margin["worst crossing"] == "54.2 (tt_rlow)"
 
 

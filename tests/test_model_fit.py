@@ -187,3 +187,12 @@ def test_bench_without_inputs_exits_non_zero(tmp_path, capsys, monkeypatch):
     header.write_text("* header\n")
     assert bench.main(["--header", str(header), "--netlist", str(tmp_path / "cells.spice")]) == 1
     assert "cells.spice not found" in capsys.readouterr().err
+
+
+def test_an_ngspice_error_stops_the_bench(tmp_path):
+    spice.write_init(tmp_path)
+    deck = "* broken deck\nV1 a 0 1\nR1 a b nosuchmodel\n.control\nop\necho \"va = $&v(a)\"\n.endc\n.end\n"
+    with pytest.raises(BenchError, match="ngspice failed"):
+        spice.run(tmp_path, "broken", deck)
+    good = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nlet vb = v(b)\necho \"vb = $&vb\"\n.endc\n.end\n"
+    assert spice.run(tmp_path, "divider", good)["vb"] == pytest.approx(0.5)
