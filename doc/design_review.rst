@@ -107,10 +107,11 @@ Review of the first circuit and of the revised plan
 ---------------------------------------------------
 
 The whole first circuit was read again as netlists and waveforms (K1 to K8), and then the plan for
-the drawn core and the model (L1 to L6). L4 and L5 concern the model, which is not built yet, and
-have no row here. Figures are from the CI run of the sources that closed these findings, with the
-extracted core (C only, the other blocks schematic), at tt, ss_cold and ff_hot and then the worst
-of the crossings, unless the schematic or another run is named.
+the drawn core and the model (L1 to L6). Figures of K1 to K8, L1 to L3 and L6 are from the CI run
+of the sources that closed these findings, and those of L4 and L5 from the ``make check`` run of
+the sources that hold the model and the reviewed well replica (commit 964b008), with the extracted core
+(C only, the other blocks schematic), at tt, ss_cold and ff_hot and then the worst of the
+crossings, unless the schematic or another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +213,92 @@ of the crossings, unless the schematic or another run is named.
      - minor
      - park_ns is taken with pd held high for 200 ns; the 20 ns pulse times only the wake after it.
      - Mode bench, row park_time, as K8.
+   * - L4
+     - the model bench was asked to fit what its runs cannot show: an output current limit that no
+       step reaches, a zero near the end of the sweep, and a distortion that the tanh alone
+       cannot make
+     - serious
+     - The output current is M6's drain current at the operating point. The zero is computed from
+       Rz, Cc and gm5 of the same run. The AC fit gives the gain and both poles and stops at twice
+       the loop crossover, where more poles begin, and a misfit over 2 dB or 10 deg there stops
+       the bench. The model carries gm1 against the input level, the gain against the output
+       level and, since the closed-loop sweep showed it, the offset against the input level, each
+       through three levels (Design failures, Gain against output level, from the closed-loop
+       sweep).
+     - Model bench at every corner: settle_error_pct 1.34, -2.33 and 2.39%, largest misfit 0.93 dB
+       and 4.2 deg, zero 1.05, 1.24 and 1.22 GHz. ``make distortion`` (Runs outside CI): THD
+       -80.3 dB on the model and on a 4-period transistor sine at tt, -65.9 against -65.5 dB at
+       ff_hot. tests/test_model_fit.py.
+   * - L5
+     - the trim-sign fault moved no figure of the model
+     - serious
+     - The model bench prints the fitted trim step with its sign, model_trim_step_uv, and the
+       project row model_trim_step holds it between 200 and 450 uV at tt. A negative step is
+       printed, and only a missing or non-numeric operating point stops the bench. The fault
+       tests/faults/trim_sign_swapped.patch swaps the steering switches in the schematic and the
+       layout script alike.
+     - Model bench at tt: 379.4 uV, 70.6 uV inside the nearer limit. With the fault (a copy of the
+       sources of commit 2c9dd86, ``make layout model``, signoff/romad_core.toml and the model
+       bench at tt): LVS still matches and the step is -379.4 uV, 579.4 uV under the row, eight
+       times the clean margin. The [[fault]] entry of signoff/romad.toml is caught in every CI run.
+       tests/test_model_fit.py reports a wrong-signed step without raising.
+
+Review of the well replica
+--------------------------
+
+The well replica in romad_pd was added for the PSRR stretch row after the reviews above (Design
+failures, PSRR at 1 MHz), and was then read by a reviewer with no part in it, who was given the
+specification's rows, the cells and the design's own account, and who worked the cases below with
+runs of copies of the cells. Figures of the fixes are from the ``make check`` run of the sources
+that hold them (commit 964b008).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - P1
+     - the common-gate device's gate is the pd pin, which is conducting while awake, so a signal on
+       pd reaches vout through the replica capacitor: pd-pin rejection at 1 MHz 26.9, 25.0 and
+       29.1 dB, against 95.7, 95.3 and 96.1 dB before the replica
+     - serious
+     - The gates take pdi, pd buffered by a second inverter on pdb inside romad_pd.
+     - psrr bench, pd_rejection_db (printed, no row): 95.5, 94.9 and 95.9 dB.
+   * - P2
+     - the o1 source works at a V_SD of vdd - o1, the x source at vdd - s, so their currents
+       differ and follow the supply apart: supply to output at 1 kHz -50.9 dB at ss_cold, against
+       -76.7 dB before; 0.30 mV more systematic offset over 30 samples
+     - minor
+     - The o1 source feeds o1 through a copy of the common-gate device, with a copy of the
+       capacitor on its source to vss, so that both sides also recharge alike after a power-down.
+     - psrr bench, supply_to_out_1khz_mid_db: -91.3, -98.3 and -74.0 dB. Trim bench, 30 samples:
+       sigma 0.85 mV, trimmed offset -168 to 161 uV.
+   * - P3
+     - the psrr deck runs at mid-scale only; at fs, 1.62 V, 85 C with vin 0.25 V the rejection is
+       37.2 dB, and a 10% error of the replica capacitor leaves about 46 dB at tt
+     - minor (stretch row)
+     - The psrr deck takes the worst of vin 0.25, 0.45 and 0.65 V. The crossing stays missed: the inp
+       device is short of headroom there, and the supply reaches the output at -37 dB already at
+       1 kHz. Listed in signoff/pending.
+     - psrr bench: 55.5, 53.0 and 52.1 dB; crossings 37.5 dB at fs, 1.62 V, 85 C, 42.5 dB or more
+       elsewhere.
+   * - P4
+     - the pending list still carried the figures from before the replica, and the wake reaches
+       1588 ns at sf, 1.62 V, 85 C with high resistors, a case that no crossing holds, at the
+       1.6 us design budget
+     - minor
+     - The pending list was brought up to date. The capacitor on the o1 side (P2) shortens the wake
+       where s has leaked away.
+     - Wake bench: 931, 1284 and 698 ns; crossings 1290 ns at sf, 1.62 V, 85 C (1417 ns before
+       P2's fix). With high resistors there (a corner added to a copy of the crossings
+       configuration, wake bench): 1438 ns, against 1588 ns.
+
+The reviewer also found sound: the trim on 30 samples (sigma 0.854 against 0.827 mV, every code
+within one step of its value before the replica), the floating source node s during a long
+power-down (the wake deck starts from the power-down operating point, its longest state), the
+start-up (no path that holds the bias at zero; bias start 781 ns at worst), the pd pulse cases, the
+power-down current (4.39 against 4.22 nA) and the supply current (231.4 against 226.1 uA).

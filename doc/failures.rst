@@ -168,3 +168,84 @@ and it costs the range budget. The root cause is the gap between x and o1, and a
 it costs the DC gain margin: W = 60, L = 1 with a 2.9 kohm degeneration brings
 the gap to 2 mV but the gain at fs, 1.62 V, 85 C to 66.1 dB, and W = 40, L = 1.5 leaves 40 mV and
 67.8 dB. The row stays listed as pending with the figure of the circuit as built.
+
+PSRR at 1 MHz
+-------------
+
+The stretch row asks for 40 dB of input-referred supply rejection at 1 MHz, and the circuit gave
+26.8 dB at tt, 25.2 dB at ss_cold and 28.6 dB at ff_hot (psrr bench). A diagnostic copy of the
+psrr deck gave each block its own supply, with vbp held to it by an ideal source. Of the 91.4 mV/V
+that reaches the output at tt, 91.3 mV/V comes from the n-well of the input pair, which sits on
+vdd. The pair's gate and well capacitance carry the supply into inn, where the 20 kohm of Rf and Rg
+in parallel turn it into an input error, while inp sees only the 2 kohm of its source. vbp follows
+vdd to within 2.3% at 1 MHz, and its error reaches the output through the tail and through M6 with
+about 5 mV/V each, in nearly opposite phase. The well and the divider are fixed, so the error has
+to be cancelled rather than removed. Three attempts were made, in copies of the leaf cells, each
+run at the three corners.
+
+1. A 2 pF MIM capacitor from vbp to vdd in the bias left the rejection within 0.02 dB (26.8, 25.2
+   and 28.6 dB), since vbp is not the path. The bias start took 1043 ns at ss_cold (start bench),
+   over the 1000 ns limit, as in Bias start slowed by the output swing, and the wake took 1549 ns
+   there. Taken back.
+2. A MIM capacitor from vdd to x in romad_pd. A current into the diode side of the mirror is taken
+   out of o1, against the well's error. 1.44 pF alone gave 45.1, 42.2 and 47.6 dB, but it loads x
+   and lowers the mirror doublet: the phase margin fell to 52.6 deg at ff_hot (loop bench) and the
+   noise rose to 200.0 uV at tt. With 20 kohm of res_high_po in series it gave 50.0, 46.8 and
+   51.0 dB and 57.8 deg at ff_hot, but the settling rose to 317, 385 and 238 ns (settle bench) from
+   a doublet at the loop crossover, and series resistors from 5 to 40 kohm gave 371 to 485 ns at
+   ss_cold. Taken back.
+3. The same capacitor on the source s of a common-gate pfet_01v8 (W = 20, L = 0.5 um) whose drain
+   is x. An lvt source on vbp feeds it about 2.7 uA at tt, and a second one feeds o1 the same
+   current so that the mirror stays balanced. x then sees only a drain. The rejection at
+   mid-scale was 55.7, 53.9 and 53.0 dB, and at least 42.2 dB on the crossings (sf, 1.62 V, 85 C). The phase margin
+   rises by under 1 deg and the settling grows by at most 8 ns. The DC gain falls by up to 0.5 dB,
+   to 68.7 dB at fs, 1.62 V, 85 C. The sources are lvt at L = 16 um, because sources at the bias
+   unit's density (pfet_01v8, W = 4, L = 1 um) took the noise at tt to 199.3 uV. The common-gate
+   device's gate was taken from pd, because on vss it let the capacitor drain into x while pd was
+   high, and the park took 87 ns at tt against 42 ns. This attempt is kept, as changed below.
+
+As first kept, the attempt cost 5.4 uA of supply, 1.2 uV of noise at tt, 2 mV more vbp step
+(17.5 mV at ss, 1.62 V, 85 C, low resistors), up to 114 ns more bias start (777 ns at ss, 1.62 V,
+85 C) and up to 374 ns more wake (1417 ns at sf, 1.62 V, 85 C). The wake cost was traced with a
+copy of the wake deck that probes s: while pd is high the leakage of the common-gate device's well
+pulls s down, to 30 mV at sf, 1.62 V, 85 C against 0.95 V at tt, and after the release the 2.7 uA
+source takes 1244 ns to bring it back to 0.86 V. Until then x misses the current that o1 receives,
+and vout settles with it.
+
+A review of the attempt (Design review, Review of the well replica) then showed three faults, and
+the replica was changed again:
+
+* The common-gate device took its gate from the pd pin, which is conducting while awake, so a
+  signal on pd reached vout through the replica capacitor: the pd-pin rejection at 1 MHz fell from
+  96 to 27 dB at tt. Its gate is now pdi, pd buffered by a second inverter on pdb inside romad_pd:
+  95.5, 94.9 and 95.9 dB (psrr bench, which prints it now).
+* The o1 source worked at a V_SD of vdd - o1 and the x source at vdd - s, so their currents
+  differed and followed the supply apart. The supply reached the output at -50.9 dB at 1 kHz at
+  ss_cold, against -76.7 dB before the replica. The o1 source now feeds o1 through a copy of the
+  common-gate device: -91.3, -98.3 and -74.0 dB at mid-scale at tt, ss_cold and ff_hot.
+* The psrr deck ran at mid-scale only. It now takes the worst of vin 0.25, 0.45 and 0.65 V, and at
+  fs, 1.62 V, 85 C with vin 0.25 V the rejection is 37.5 dB, where the inp device is short of
+  headroom and the supply reaches the output at -37 dB already at 1 kHz (27.5 dB there before the
+  replica). That crossing misses the stretch row, and it stays in signoff/pending.
+
+The copy of the common-gate device also carries a copy of the capacitor, from s2 to vss, so that
+after a long power-down s and s2 recharge alike and x and o1 stay matched while they do. The wake
+at sf, 1.62 V, 85 C went from 1417 to 1290 ns (wake bench, crossings). The replica as it stands
+gives 55.5, 53.0 and 52.1 dB at tt, ss_cold and ff_hot, at the worst end of the input range, and
+costs 5.3 uA of supply, 1.5 uV of noise at tt, two 1.44 pF MIM capacitors (about 1440 um2) and
+up to 247 ns of wake (1290 ns against 1043 ns at sf, 1.62 V, 85 C). A 10% error of the replica
+capacitor against the well leaves about 46 dB at tt (review runs), so a change of the core's layout
+must be followed by a psrr run at the corners and crossings.
+
+Gain against output level, from the closed-loop sweep
+------------------------------------------------------
+
+The model bench first took the open-loop gain at each output level from a closed-loop DC sweep of
+vin, as the slope of the output against the input difference. That gave a gain of 93,000 at mid
+scale and a negative one at the low end (model bench, tt), because the input difference moves
+with the common-mode level as well as with the output. Over the input range the finite gain adds
+about 118 uV to the input difference, and the offset's move with the input level, about -110 uV,
+cancels most of it. The bench now holds inp
+at mid-scale and moves the output with a DC source between the divider and inn, so the sweep
+shows the gain alone (76.3, 76.6 and 76.4 dB at 0.5, 0.9 and 1.3 V out, tt), and what the
+closed-loop sweep holds beyond it is kept as the offset against input level.

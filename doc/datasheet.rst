@@ -1,0 +1,285 @@
+Romad datasheet
+===============
+
+Romad is the ADC driver hard macro for the 12-bit SAR converter of a SKY130 microcontroller. It
+is a two-stage Miller op-amp in a resistive non-inverting gain of 2, so the 0.25 to 0.65 V input
+becomes a 0.5 to 1.3 V output on the converter's 4 pF sampling capacitor. The first stage is a
+pfet_01v8_lvt pair on an nfet_01v8_lvt mirror, and a 6-bit sign-magnitude current DAC in the mirror
+trims the offset at production. Cc is in series with a res_high_po nulling resistor Rz, and a
+constant-gm bias makes 1/gm5 track Rz, so the compensation zero stays in the left half-plane at
+every corner. Between conversion bursts the driver sleeps in power-down, and after pd falls a
+timer charged from the bias releases the output once the bias is close to its final current.
+
+The first stage (romad_core) is drawn, and every figure below was simulated with the netlist
+extracted from that drawing. The other four blocks are schematic.
+
+.. image:: romad_core.png
+   :width: 320
+
+The drawn romad_core, 74 by 70.5 um, rendered from its GDS by ``make picture``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd
+     - supply
+     - analog supply
+   * - vss
+     - ground
+     - analog ground and substrate
+   * - vin
+     - input
+     - non-inverting input
+   * - vout
+     - output
+     - to the converter's sampling switch and 4 pF
+   * - pd
+     - input, 1.8 V logic
+     - 1 is power-down, and its falling edge starts the wake
+   * - trim5
+     - input, static logic
+     - sign of the offset correction, 1 raises vout
+   * - trim4 to trim0
+     - input, static logic
+     - magnitude of the offset correction, trim4 is the MSB
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - typ
+     - max
+     - unit
+   * - supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - input vin
+     - 0.25
+     -
+     - 0.65
+     - V
+   * - output vout
+     - 0.5
+     -
+     - 1.3
+     - V
+   * - load on vout
+     -
+     - 4
+     -
+     - pF
+
+The benches drive vin through 2 kohm and the trim pins and pd from the supply level. The three
+corners of the table are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the values that ``make check`` leaves (``signoff run`` on the three
+configurations), here the ``make check`` run of the sources at commit 964b008. Each row is defined
+by its ``about`` text in signoff/romad.limits.toml, signoff/romad.toml and signoff/romad_core.toml.
+
+Min and max are taken over tt, ss_cold and ff_hot, or over the mismatch samples where a row has
+them. Typ is the tt figure, or for a row with samples the median of the samples. The worst crossing
+is the figure nearest its limit over the crossings below. E marks a row whose run simulated the
+netlist extracted from the drawn romad_core, with the four other blocks schematic (they are not
+drawn); S would mark a row run on schematics alone, and none is. The run column names the
+configuration, the bench and the corners.
+
+.. include:: datasheet_rows.rst
+
+Two rows are not met. The noise row, a project row, misses at ff_hot after three recorded attempts
+(Design failures, Output noise over its budget), and the stretch row for the trimmed offset drift
+misses after three recorded attempts (Design failures, Trimmed drift). Both stand in
+signoff/pending. The PSRR stretch row, taken at the worst of vin 0.25, 0.45 and 0.65 V, is met at
+the three corners and at eight of the nine crossings since the well replica was added to romad_pd
+(Design failures, PSRR at 1 MHz). At fs, 1.62 V, 85 C with vin 0.25 V it reads 37.5 dB, and that
+crossing stands in signoff/pending too.
+
+Crossings
+---------
+
+The crossings are corners of the specification's ranges that no table corner reaches: skewed
+process at the hot end with the low supply, and resistors and capacitors at one end against
+transistors at the other. They run the rows that those conditions can break (loop, settling, trim
+range, function, wake and bias start) in signoff/romad_crossings.toml. Their worst figures are
+also in the worst crossing column above.
+
+.. include:: datasheet_crossings.rst
+
+Wake sequence
+-------------
+
+While pd is high the bias is parked, x, o1 and vout are emptied to vss, and the supply draws
+leakage only (row pd_current). When pd falls the bias starts, and the clamps hold x and vout at
+vss and o1 at the gate voltage of M5 until the release timer fires. The clamps then let go
+together, and vout rises once to its final value. The converter must not sample before 2 us after
+pd falls.
+
+The times below are from the wake bench of the same ``make check`` run (sources of commit 964b008),
+with the bias current taken from the voltage on Rs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event after pd falls
+     - tt (ns)
+     - ss_cold (ns)
+     - ff_hot (ns)
+   * - bias within 5% of its final current
+     - 545
+     - 770
+     - 448
+   * - release of the clamps on x, o1 and vout
+     - 598
+     - 876
+     - 430
+   * - vout within 160 uV of final, vin 0.25 V
+     - 845
+     - 1161
+     - 661
+   * - vout within 160 uV of final, vin 0.65 V
+     - 931
+     - 1284
+     - 698
+   * - converter may sample
+     - 2000
+     - 2000
+     - 2000
+
+A pd pulse of any length discharges the timer and parks the bias, so a new wake always starts from
+the same state. The rows park_time, wake_after_pulse and wake_after_rewake (mode bench) give the
+park time and the wake after a short pulse and after pd is raised again during a wake.
+
+Offset trim
+-----------
+
+The offset is trimmed once at production, at 27 C, with the part awake. The code is signed:
+trim5 gives the sign and trim4 to trim0 the magnitude, from 0 to 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pins
+     - meaning
+   * - trim5
+     - 1 raises vout (positive code), 0 lowers it
+   * - trim4 to trim0
+     - number of DAC units, trim4 is the MSB
+   * - all low
+     - code zero, no correction
+
+One code moves the input-referred offset by 349 to 363 uV, and the full 31 codes by at least
+10.68 mV in the weaker sign (``signoff sim signoff/romad.toml trim --corner tt --samples 30
+--out build/plots/trim_tt``, 30 samples). The production procedure is the one in Production trim,
+How it works:
+
+1. Set code zero and measure vout at vin 0.25 V and 0.65 V. The offset is the input-referred
+   intercept of the line through the two points, Vos = vout(0.25) / slope - 0.25 V, with
+   slope = (vout(0.65) - vout(0.25)) / 0.4.
+2. Set trim5 against the offset. A positive Vos means vout is high, so trim5 = 0.
+3. Decide trim4 to trim0 by successive approximation from the MSB, keeping a bit while the
+   correction has not yet overshot.
+4. Measure the codes one step either side of the result and keep the code with the smallest
+   magnitude of Vos.
+
+A part takes 10 to 12 steps. For example, sample 3 of that run, with -2.47 mV at code zero, tries
++16, +8, +4, +6 and +7, keeps +7 (-21 uV), and finds +6 (-365 uV) and +8 (+351 uV) worse. ``python3 -m
+romad_trim`` runs this procedure on one part in ngspice, and signoff runs it as the trim bench on
+every mismatch sample, which gives the rows offset_sigma, trimmed_offset and trim_range.
+
+Plots
+-----
+
+Each plot names in its bottom line the ``signoff sim`` run that made it, its corner, that romad_core
+was extracted, and the commit of the sources ("dirty" when the work tree differed from it).
+``make plots`` makes them all again with doc/plots.py.
+
+.. image:: plots/settle.png
+
+The rising 0.8 V step into 4 pF at tt, ss_cold and ff_hot, with the 160 uV band around the final
+value in the lower panel.
+
+.. image:: plots/loop.png
+
+Loop gain and phase at tt for vin 0.25 V and 0.65 V, with the unity crossing and its phase margin.
+
+.. image:: plots/wake.png
+
+The wake at tt, pd, vout at both inputs and the bias current (from the voltage on Rs) against time
+after pd falls, with the release and the settling times marked.
+
+.. image:: plots/offset_trim.png
+
+The input-referred offset of each of the 30 mismatch samples at code zero and at its trimmed code,
+against the 300 uV limit.
+
+.. image:: plots/drift.png
+
+The drift of each trimmed sample from 27 C to -40 C and to 85 C, against the 3 uV/C stretch limit
+that most samples miss.
+
+.. image:: plots/noise.png
+
+The output noise density at mid-scale at tt, whose integral to 1 GHz is the noise row's figure.
+
+.. image:: plots/model.png
+
+The settle bench's stimulus through the Verilog-A model and through the transistors at tt, and
+their difference. The model settles in 260.2 ns against 261.5 ns (row model_agreement).
+
+Behavioural model and distortion
+--------------------------------
+
+model/romad.va is a model of romad_amp (same ports) for system simulation of the converter, with
+the gain, both poles, the compensation zero, tanh slew, the output current of M6, the offset
+against input level and trim code, and pd as a continuous input. ``make model`` compiles it for
+ngspice with OpenVAF. Its parameters are fitted at each corner from block runs of the circuit by
+the model bench (``python3 -m romad_model``), which writes them as a subcircuit card romad_fit
+into its run folder. The README lists the parameters and where each comes from.
+
+A 10 kHz sine over the whole output range at gain 2 into 4 pF gives the following
+(``make distortion``, sources of commit 964b008, Runs outside CI). The model runs 16 periods, the
+transistors 4 as its check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - THD, model (dB)
+     - -80.3
+     - -87.4
+     - -65.9
+   * - THD, transistors (dB)
+     - -80.3
+     - -91.4
+     - -65.5
+   * - SFDR, transistors (dB)
+     - 80.5
+     - 91.6
+     - 66.0
+
+The second harmonic dominates, and it comes mostly from the offset's dependence on the input
+level, so a converter that needs more than about 65 dB of SFDR at the hot corner should keep its
+input range narrower there or correct the bow digitally.
