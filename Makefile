@@ -70,17 +70,15 @@ accuracy: layout model
 		$(SIGNOFF) sim build/accuracy/romad_accuracy.toml $${bench}_fine --corner $$corner | head -1; \
 	done; done
 
-# 10 kHz sine over the whole output range: 16 periods on the model, 4 periods on the transistors as its check
+# 10 kHz sine over the whole output range: the model bench fits the model at each corner and runs
+# 16 periods on it and, as its check, 4 periods on the transistors
 DISTORTION_CORNERS := tt ss_cold ff_hot
 distortion: layout model
 	mkdir -p build/distortion
-	printf '%s\n' 'include = "signoff/romad.toml"' '' '[[bench]]' 'name = "sine"' 'deck = "benches/sine.sp"' \
-		'post = "python3 -m romad_model.spectrum \"$$SIGNOFF_DIR/vout.txt\" --frequency 10e3"' '' \
-		'[[bench]]' 'name = "sine_model"' 'command = "python3 -m romad_model --sine"' 'cell = "romad_core"' \
-		> build/distortion/romad_distortion.toml
+	printf '%s\n' 'include = "signoff/romad.toml"' '' '[[bench]]' 'name = "distortion"' \
+		'command = "python3 -m romad_model --sine"' 'cell = "romad_core"' > build/distortion/romad_distortion.toml
 	for corner in $(DISTORTION_CORNERS); do \
-		$(SIGNOFF) sim build/distortion/romad_distortion.toml sine --corner $$corner --out build/distortion/sine_$$corner | head -1; \
-		$(SIGNOFF) sim build/distortion/romad_distortion.toml sine_model --corner $$corner --out build/distortion/model_$$corner | head -1; \
+		$(SIGNOFF) sim build/distortion/romad_distortion.toml distortion --corner $$corner --out build/distortion/$$corner | head -1; \
 	done
 
 # datasheet tables, from the copies that the signoff target keeps in build/datasheet

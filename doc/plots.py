@@ -315,35 +315,39 @@ def plot_wake(runs, out):
     finish(fig, out / "wake.png", f"{command('wake', 'tt', run)}; {core_words(run)}; {sources()}")
 
 
-def plot_offset(trim_run, out):
+def plot_samples(trim_run, out, name, series, limit, ylabel, title):
+    """One point per mismatch sample for each (key, marker, colour, label) of series."""
     parts = read_trim(trim_run)
     index = np.arange(1, len(parts) + 1)
     fig, axis = figure()
-    axis.plot(index, [part["untrimmed_uv"] for part in parts], "o", ms=3, color="tab:gray", label="code 0")
-    axis.plot(index, [part["trimmed_uv"] for part in parts], "o", ms=3, color="tab:blue", label="trimmed")
-    for limit in (-TRIM_LIMIT_UV, TRIM_LIMIT_UV):
-        axis.axhline(limit, color="tab:red", lw=0.6, ls="--")
+    for key, marker, color, label in series:
+        axis.plot(index, [part[key] for part in parts], marker, ms=3, color=color, label=label)
+    limit(axis)
     axis.set_xlabel("mismatch sample")
-    axis.set_ylabel("input-referred offset at 27 C (uV)")
+    axis.set_ylabel(ylabel)
     axis.legend(fontsize=7)
-    axis.set_title(f"Offset before and after the production trim, {len(parts)} samples, tt", fontsize=9)
+    axis.set_title(f"{title}, {len(parts)} samples, tt", fontsize=9)
     caption = f"{command('trim', 'tt', trim_run, f' --samples {len(parts)}')}; {core_words(trim_run)}; {sources()}"
-    finish(fig, out / "offset_trim.png", caption)
+    finish(fig, out / name, caption)
+
+
+def plot_offset(trim_run, out):
+    def limit(axis):
+        for value in (-TRIM_LIMIT_UV, TRIM_LIMIT_UV):
+            axis.axhline(value, color="tab:red", lw=0.6, ls="--")
+
+    plot_samples(trim_run, out, "offset_trim.png",
+                 [("untrimmed_uv", "o", "tab:gray", "code 0"), ("trimmed_uv", "o", "tab:blue", "trimmed")],
+                 limit, "input-referred offset at 27 C (uV)", "Offset before and after the production trim")
 
 
 def plot_drift(trim_run, out):
-    parts = read_trim(trim_run)
-    index = np.arange(1, len(parts) + 1)
-    fig, axis = figure()
-    axis.plot(index, [part["drift_cold_uv_per_c"] for part in parts], "v", ms=3, color="tab:green", label="27 to -40 C")
-    axis.plot(index, [part["drift_hot_uv_per_c"] for part in parts], "^", ms=3, color="tab:red", label="27 to 85 C")
-    axis.axhspan(-DRIFT_LIMIT_UV_PER_C, DRIFT_LIMIT_UV_PER_C, color="0.88", label="stretch limit")
-    axis.set_xlabel("mismatch sample")
-    axis.set_ylabel("trimmed offset drift (uV/C)")
-    axis.legend(fontsize=7)
-    axis.set_title(f"Drift of the trimmed offset, {len(parts)} samples, tt", fontsize=9)
-    caption = f"{command('trim', 'tt', trim_run, f' --samples {len(parts)}')}; {core_words(trim_run)}; {sources()}"
-    finish(fig, out / "drift.png", caption)
+    def limit(axis):
+        axis.axhspan(-DRIFT_LIMIT_UV_PER_C, DRIFT_LIMIT_UV_PER_C, color="0.88", label="stretch limit")
+
+    plot_samples(trim_run, out, "drift.png",
+                 [("drift_cold_uv_per_c", "v", "tab:green", "27 to -40 C"), ("drift_hot_uv_per_c", "^", "tab:red", "27 to 85 C")],
+                 limit, "trimmed offset drift (uV/C)", "Drift of the trimmed offset")
 
 
 def plot_noise(runs, out):

@@ -78,10 +78,11 @@ Distortion at 10 kHz
 ``make distortion`` runs a 10 kHz sine over the whole output range (vin 0.45 V plus and minus
 0.2 V through 2 kohm, gain 2 into 4 pF) at tt, ss_cold and ff_hot. The model bench fits the model
 at the corner and then runs the sine through it for one period to settle and 16 periods on a 50 ns
-grid. As its check, benches/sine.sp runs the transistors, with the extracted core, for one period
-and then 4 periods. romad_model/spectrum.py takes THD (harmonics 2 to 9), SFDR and the second and
+grid. As its check, the same bench runs the same deck on the transistors, with the extracted core,
+for one period and then 4 periods. romad_model/spectrum.py takes THD (harmonics 2 to 9), SFDR and the second and
 third harmonics from an FFT of each coherent record. The run was made on the sources of commit
-964b008.
+964b008, and repeated with the same figures to the last digit after the transistor record moved
+from a deck of its own into the model bench.
 
 .. list-table::
    :header-rows: 1

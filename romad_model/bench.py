@@ -3,11 +3,11 @@
 import argparse
 import csv
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+from romad_trim.cli import run_options
 
 from . import decks, fit, spectrum
 from .spice import BenchError, need, run, table, write_init
@@ -124,7 +124,7 @@ def fit_parameters(folder, header, netlist, cells, vdd):
 
     found = run(folder, "step", decks.step(header, netlist, cells))
     slew = fit.slew(*need(found, ("slew_rise", "slew_fall"), "step"))
-    found = run(folder, "wake", decks.wake(header, netlist, cells))
+    found = run(folder, "wake", decks.wake(decks.transistors(header, netlist, cells), bias=True))
     tau_wake, wake_ns, release = need(found, ("tau_wake", "wake_ns", "release"), "wake")
 
     # the clamp on out lets go where isource s = gpark (1 - s)^2 vmid, at the bias fraction of the circuit's release
@@ -150,9 +150,9 @@ def compare(folder, header, netlist, cells, card):
     """The settle stimulus through the transistors and through the model; settling times and the two records."""
     records = {}
     times = {}
-    for name, text in (("settle_transistors", decks.settle_transistors(header, netlist, cells)),
-                       ("settle_model", decks.settle_model(header, cells, card))):
-        found = run(folder, name, text)
+    for name, circuit in (("settle_transistors", decks.transistors(header, netlist, cells)),
+                          ("settle_model", decks.model(header, cells, card))):
+        found = run(folder, name, decks.settle(circuit, name))
         rise, fall = need(found, ("settle_rise_ns", "settle_fall_ns"), name)
         times[name] = max(rise, fall)
         records[name] = table(folder / f"{name}.txt", 1)
@@ -168,17 +168,11 @@ def compare(folder, header, netlist, cells, card):
 
 
 def arguments(argv):
-    environ = os.environ
-    options = argparse.ArgumentParser(prog="python3 -m romad_model",
-                                      description="Fit the Romad model at one corner and compare its settling with the transistors.")
-    options.add_argument("--header", default=environ.get("SIGNOFF_HEADER"), help="kit header (default $SIGNOFF_HEADER)")
-    options.add_argument("--netlist", default=environ.get("SIGNOFF_NETLIST"), help="romad_core netlist (default $SIGNOFF_NETLIST)")
-    options.add_argument("--dir", default=environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    options.add_argument("--vdd", default=environ.get("SIGNOFF_VDD"), help="supply in V (default $SIGNOFF_VDD)")
+    options = run_options(argparse.ArgumentParser(
+        prog="python3 -m romad_model", description="Fit the Romad model at one corner and compare its settling with the transistors."))
     options.add_argument("--osdi", default=OSDI, help=f"compiled model (default {OSDI})")
-    options.add_argument("--cells", nargs="*", default=list(decks.CELLS),
-                         help="other leaves and upper levels to include, from the project root")
-    options.add_argument("--sine", action="store_true", help="also run the 10 kHz distortion record on the model")
+    options.add_argument("--sine", action="store_true",
+                         help="also run the 10 kHz distortion record on the model and, as its check, on the transistors")
     return options.parse_args(argv)
 
 
@@ -195,14 +189,12 @@ def inputs(options):
     osdi = existing(options.osdi, "compiled model (make model)")
     if not options.dir or not Path(options.dir).is_dir():
         raise BenchError(f"run folder {options.dir!r} not found ($SIGNOFF_DIR)")
-    try:
-        vdd = float(options.vdd)
-    except (TypeError, ValueError):
-        raise BenchError(f"supply {options.vdd!r} is not a number ($SIGNOFF_VDD)") from None
+    if options.vdd is None:
+        raise BenchError("no supply given ($SIGNOFF_VDD)")
     cells = [existing(cell, "cell file") for cell in options.cells]
     if not any(cell.name == "romad_fb.spice" for cell in cells):
         raise BenchError("the cells hold no romad_fb.spice, which the model's divider needs")
-    return header, netlist, osdi, Path(options.dir).resolve(), vdd, cells
+    return header, netlist, osdi, Path(options.dir).resolve(), options.vdd, cells
 
 
 def main(argv=None):
@@ -215,10 +207,16 @@ def main(argv=None):
         card = folder / "romad_fit.lib"
         write_card(card, parameters)
         transistors, model = compare(folder, header, netlist, cells, card)
-        (extra["wake_model_ns"],) = need(run(folder, "wake_model", decks.wake_model(header, cells, card)), ("wake_ns",), "wake_model")
+        found = run(folder, "wake_model", decks.wake(decks.model(header, cells, card)))
+        (extra["wake_model_ns"],) = need(found, ("wake_ns",), "wake_model")
+        distortion = {}
         if options.sine:
-            run(folder, "sine_model", decks.sine_model(header, cells, card))
-            distortion = spectrum.measure(folder / "sine_model.txt", 10e3)
+            # the model's record, and a shorter one of the transistors as its check
+            for name, circuit, periods in (("model", decks.model(header, cells, card), 16),
+                                           ("transistors", decks.transistors(header, netlist, cells), 4)):
+                run(folder, f"sine_{name}", decks.sine(circuit, f"sine_{name}", periods))
+                measured = spectrum.measure(folder / f"sine_{name}.txt", 10e3)
+                distortion.update({f"{name}_{figure}": value for figure, value in measured.items()})
     except spectrum.SpectrumError as error:
         print(f"romad_model: error: sine record: {error}", file=sys.stderr)
         return 1
@@ -233,7 +231,6 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     for name, (printed, scale) in PRINTED.items():
         print(f"{printed} = {parameters[name] * scale:.6g}")
-    if options.sine:
-        for name, value in distortion.items():
-            print(f"model_{name} = {value:.6g}")
+    for name, value in distortion.items():
+        print(f"{name} = {value:.6g}")
     return 0

@@ -1,7 +1,6 @@
 """ngspice decks of the model bench: the block runs that give the parameters, and the settle stimulus."""
 
-CELLS = ("cells/romad_bias.spice", "cells/romad_stage2.spice", "cells/romad_pd.spice", "cells/romad_fb.spice",
-         "cells/romad_amp.spice", "cells/romad.spice")
+from romad_trim.cli import CELLS
 
 M5 = "@m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt"
 M6 = "@m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8"
@@ -46,9 +45,19 @@ def _divider(cells):
     return next(cell for cell in cells if str(cell).endswith("romad_fb.spice"))
 
 
-def _trim_sources(levels=None):
-    levels = levels or {}
-    return "\n".join(f"V{pin} {pin} 0 {levels.get(pin, 0)}" for pin in TRIM_PINS) + "\n"
+def _trim_sources():
+    return "".join(f"V{pin} {pin} 0 0\n" for pin in TRIM_PINS)
+
+
+def transistors(header, netlist, cells):
+    """romad at gain 2 on vin and vout, for the stimuli that the model shares."""
+    return _head("transistors", header, netlist, cells) + f"Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad\n"
+
+
+def model(header, cells, card):
+    """The fitted card at the place of romad_amp, with the kit's divider."""
+    return (f'* romad model bench: model\n.include "{header}"\n.include "{_divider(cells)}"\n.include "{card}"\n'
+            f"Xamp vdd 0 vin inn vout pd {' '.join(TRIM_PINS)} romad_fit\nXfb vout inn 0 romad_fb\n")
 
 
 def open_loop(header, netlist, cells, vin=0.45):
@@ -197,22 +206,27 @@ echo "slew_fall = $&slew_fall"
 """
 
 
-def wake(header, netlist, cells):
-    """romad released from power-down at 100 ns with the bias at zero: the bias current on Rs against time."""
-    return _head("wake", header, netlist, cells) + f"""
+def wake(circuit, bias=False):
+    """pd released at 100 ns with the bias at zero; on the transistors also the bias current on Rs and the release."""
+    probes = ""
+    if bias:
+        probes = """save v(xdut.xamp.xbias.rs) v(xdut.xamp.xpd.hold)
+"""
+    text = circuit + f"""
 .option reltol=1e-5 method=gear
 Vdd vdd 0 {{vdd}}
 Vin vin_src 0 0.45
 Rin vin_src vin 2k
 Vpd pd_src 0 pwl(0 {{vdd}} 100n {{vdd}} 101n 0)
 Rpd pd_src pd 1k
-{_trim_sources()}Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad
-Cs vout 0 4p
+{_trim_sources()}Cs vout 0 4p
 
 .control
-save v(vout) v(xdut.xamp.xbias.rs) v(xdut.xamp.xpd.hold)
-tran 0.1n 3u 0 0.5n
-let vdd_half = @vdd[dc]/2
+save v(vout)
+{probes}tran 0.1n 3u 0 0.5n
+"""
+    if bias:
+        text += """let vdd_half = @vdd[dc]/2
 meas tran t_hold when v(xdut.xamp.xpd.hold)=$&vdd_half fall=1 from=100n
 let release = t_hold - 100n
 echo "release = $&release"
@@ -221,98 +235,50 @@ let rs63 = 0.632*rs_final
 meas tran t63 when v(xdut.xamp.xbias.rs)=rs63 rise=1 from=100n
 let tau_wake = t63 - 100n
 echo "tau_wake = $&tau_wake"
-{WAKE_MEASURE}.endc
-.end
 """
+    return text + WAKE_MEASURE + ".endc\n.end\n"
 
 
-def settle_transistors(header, netlist, cells):
-    return _head("settle, transistors", header, netlist, cells) + f"""
+def settle(circuit, name):
+    """The settle bench's stimulus and load, on either circuit."""
+    return circuit + f"""
 .option reltol=1e-5 method=gear
 Vdd vdd 0 {{vdd}}
 Vin vin_src 0 {SETTLE_INPUT}
 Rin vin_src vin 2k
 Vpd pd 0 0
-{_trim_sources()}Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad
-Cs vout 0 4p
+{_trim_sources()}Cs vout 0 4p
 
 .control
 save v(vout)
 tran 0.1n 4.5u 0 0.5n
-{SETTLE_MEASURE.format(name="settle_transistors")}.endc
+{SETTLE_MEASURE.format(name=name)}.endc
 .end
 """
 
 
-def settle_model(header, cells, card):
-    """The same stimulus on the model at the place of romad_amp, with the kit's divider."""
-    return f"""* romad model bench: settle, model
-.include "{header}"
-.include "{_divider(cells)}"
-.include "{card}"
-.option reltol=1e-5 method=gear
-Vdd vdd 0 {{vdd}}
-Vin vin_src 0 {SETTLE_INPUT}
-Rin vin_src vin 2k
-Vpd pd 0 0
-{_trim_sources()}Xamp vdd 0 vin inn vout pd {' '.join(TRIM_PINS)} romad_fit
-Xfb vout inn 0 romad_fb
-Cs vout 0 4p
+def sine(circuit, name, periods):
+    """The distortion record: a 10 kHz sine over the whole output range at gain 2 into 4 pF, one period
+    to settle and then a whole number of periods on a 50 ns grid.
 
-.control
-save v(vout)
-tran 0.1n 4.5u 0 0.5n
-{SETTLE_MEASURE.format(name="settle_model")}.endc
-.end
-"""
-
-
-def sine_model(header, cells, card, periods=16):
-    """The distortion record on the model: a 10 kHz sine over the whole output range at gain 2 into 4 pF,
-    one period to settle and then a whole number of periods on a 50 ns grid."""
+    The tolerances are tighter than the other decks', so that the simulator's own error stays far
+    below the distortion: through an ideal gain of 2 the record reads a THD of -220 dB, and on the
+    transistors THD and SFDR moved by under 0.01 dB from reltol 1e-5 to 1e-7 and from a 50 ns to a
+    20 ns step."""
     stop = (periods + 1) * 100
-    return f"""* romad model bench: 10 kHz sine, model
-.include "{header}"
-.include "{_divider(cells)}"
-.include "{card}"
+    return circuit + f"""
 .option reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 Vdd vdd 0 {{vdd}}
 Vin vin_src 0 sin(0.45 0.2 10k)
 Rin vin_src vin 2k
 Vpd pd 0 0
-{_trim_sources()}Xamp vdd 0 vin inn vout pd {' '.join(TRIM_PINS)} romad_fit
-Xfb vout inn 0 romad_fb
-Cs vout 0 4p
+{_trim_sources()}Cs vout 0 4p
 
 .control
 save v(vout)
 tran 50n {stop}u 100u 50n
 linearize v(vout)
-wrdata sine_model.txt v(vout)
+wrdata {name}.txt v(vout)
 .endc
-.end
-"""
-
-
-def wake_model(header, cells, card):
-    """The wake deck's release on the model."""
-    return f"""* romad model bench: wake, model
-.include "{header}"
-.include "{_divider(cells)}"
-.include "{card}"
-.option reltol=1e-5 method=gear
-Vdd vdd 0 {{vdd}}
-Vin vin_src 0 0.45
-Rin vin_src vin 2k
-Vpd pd_src 0 pwl(0 {{vdd}} 100n {{vdd}} 101n 0)
-Rpd pd_src pd 1k
-{_trim_sources()}Xamp vdd 0 vin inn vout pd {' '.join(TRIM_PINS)} romad_fit
-Xfb vout inn 0 romad_fb
-Cs vout 0 4p
-
-.control
-save v(vout)
-tran 0.1n 3u 0 0.5n
-{WAKE_MEASURE}.endc
 .end
 """

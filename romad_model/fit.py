@@ -11,7 +11,7 @@ MISFIT_DB = 2.0
 MISFIT_DEG = 10.0
 
 
-def two_pole(frequency, gain, zero):
+def two_pole(frequency, zero):
     """a0 (1 + s/wz) / ((1 + s/w1) (1 + s/w2)) at the given frequencies."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     return lambda a0, f1, f2: a0 * (1 + s / (2 * np.pi * zero)) / ((1 + s / (2 * np.pi * f1)) * (1 + s / (2 * np.pi * f2)))
@@ -62,7 +62,7 @@ def fit_poles(frequency, gain, zero, beta=0.5, band=2.0, iterations=60):
     p = np.log([a0, f1, f2])
 
     def residual(p):
-        model = np.log(two_pole(f, measured, zero)(*np.exp(p)))
+        model = np.log(two_pole(f, zero)(*np.exp(p)))
         model = np.concatenate([model.real, np.unwrap(model.imag)])
         return model - target
 

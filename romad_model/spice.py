@@ -6,11 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-INIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+from romad_trim.ngspice import PREAMBLE
+from romad_trim.search import log_trouble
+
+INIT = (*PREAMBLE, "set numdgt=10")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w+\-]*)\s*=\s*(\S+)\s*$")
-TROUBLE = re.compile(r"^\s*(error|fatal)\b|\berror:|no such (command|device)|interrupted due to error|cannot recover|"
-                     r"timestep too small|unknown subckt|could not find|not available or has zero length|"
-                     r"aren't any circuits|transient op\b|measure .* failed|out of interval", re.I)
 
 
 class BenchError(Exception):
@@ -38,9 +38,9 @@ def run(folder, name, text, timeout=600):
         raise BenchError(f"{name}: ngspice did not finish within {timeout} s") from None
     log.write_text(done.stdout + done.stderr)
     lines = (done.stdout + done.stderr).splitlines()
-    trouble = [line.strip() for line in lines if TROUBLE.search(line)]
+    trouble = log_trouble(lines)
     if done.returncode != 0 or trouble:
-        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): " + "; ".join(trouble[:3] or lines[-3:]) + f" (log {log})")
+        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {trouble or '; '.join(lines[-3:])} (log {log})")
     return figures(lines, name)
 
 

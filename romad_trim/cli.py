@@ -14,15 +14,20 @@ CELLS = ("cells/romad_bias.spice", "cells/romad_stage2.spice", "cells/romad_pd.s
          "cells/romad_amp.spice", "cells/romad.spice")
 
 
-def parser():
+def run_options(options):
+    """What signoff hands a command bench of cell romad_core, and the other leaves it includes itself."""
     environ = os.environ
-    options = argparse.ArgumentParser(prog="python3 -m romad_trim",
-                                      description="Trim the offset of one Romad sample and print its figures.")
     options.add_argument("--header", default=environ.get("SIGNOFF_HEADER"), help="kit header (default $SIGNOFF_HEADER)")
     options.add_argument("--netlist", default=environ.get("SIGNOFF_NETLIST"), help="romad_core netlist (default $SIGNOFF_NETLIST)")
     options.add_argument("--dir", default=environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     options.add_argument("--vdd", type=float, default=environ.get("SIGNOFF_VDD"), help="supply in V (default $SIGNOFF_VDD)")
     options.add_argument("--cells", nargs="*", default=list(CELLS), help="other leaves and upper levels to include, from the project root")
+    return options
+
+
+def parser():
+    options = run_options(argparse.ArgumentParser(prog="python3 -m romad_trim",
+                                                  description="Trim the offset of one Romad sample and print its figures."))
     options.add_argument("--temp", type=float, default=27.0, help="trim temperature in C")
     options.add_argument("--cold", type=float, default=-40.0, help="cold end of the drift in C")
     options.add_argument("--hot", type=float, default=85.0, help="hot end of the drift in C")

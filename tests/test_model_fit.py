@@ -9,7 +9,7 @@ from romad_model.spice import BenchError
 
 def response(a0, f1, f2, fz, frequency=None):
     frequency = np.logspace(0, 9, 181) if frequency is None else frequency
-    return frequency, fit.two_pole(frequency, None, fz)(a0, f1, f2)
+    return frequency, fit.two_pole(frequency, fz)(a0, f1, f2)
 
 
 def test_two_poles_recovered():
@@ -196,3 +196,14 @@ def test_an_ngspice_error_stops_the_bench(tmp_path):
         spice.run(tmp_path, "broken", deck)
     good = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nlet vb = v(b)\necho \"vb = $&vb\"\n.endc\n.end\n"
     assert spice.run(tmp_path, "divider", good)["vb"] == pytest.approx(0.5)
+
+
+def test_model_bench_settles_on_the_settle_bench_stimulus():
+    from pathlib import Path
+    from romad_model import decks
+
+    bench = (Path(__file__).resolve().parents[1] / "benches/settle.sp").read_text()
+    assert f"Vin vin_src 0 {decks.SETTLE_INPUT}" in bench
+    deck = decks.settle("", "settle")
+    for line in ("Rin vin_src vin 2k", "Cs vout 0 4p", "tran 0.1n 4.5u 0 0.5n", ".option reltol=1e-5 method=gear"):
+        assert line in bench and line in deck
