@@ -1,4 +1,4 @@
-* core: pair headroom and first-stage conductances of romad_core, biased as in romad_amp
+* core: pair and tail headroom, balance and first-stage conductances of romad_core, biased as in romad_amp
 .include cells/romad_bias.spice
 .include cells/romad_stage2.spice
 .include cells/romad_pd.spice
@@ -28,8 +28,15 @@ Vo12 o12 0 dc 0.5 ac 0
 Ix2 0 x2 dc 0 ac 0
 
 .control
-save v(xdut.xamp.xcore.cs) v(xdut.xamp.o1) v(xdut.xamp.x) v(vout) v(x2) i(vo12)
+save v(vdd) v(xdut.xamp.xcore.cs) v(xdut.xamp.o1) v(xdut.xamp.x) v(vout) v(x2) i(vo12)
 let vsd_min_v = 10
+
+* balance of the mirror's diode side against o1, at mid-scale
+alter vin dc=0.45
+op
+let x_minus_o1_mv = 1e3*(v(xdut.xamp.x) - v(xdut.xamp.o1))
+echo "x_minus_o1_mv = $&x_minus_o1_mv"
+
 foreach level 0.25 0.65
   alter vin dc=$level
   op
@@ -44,6 +51,10 @@ foreach level 0.25 0.65
   end
   echo "vsd_inp_v_$end = $&vsd_inp"
   echo "vsd_inn_v_$end = $&vsd_inn"
+  if $level = 0.65
+    let vsd_tail_v = v(vdd) - cs
+    echo "vsd_tail_v = $&vsd_tail_v"
+  end
 
   let vsd_min_v = min(vsd_min_v, min(vsd_inp, vsd_inn))
 
