@@ -44,7 +44,7 @@ XCx x hold vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XPsrc pre vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPsw pre hold o1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPdsw o1 hold rep vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPrep rep rep vss vss sky130_fd_pr__nfet_01v8_lvt W=88 L=1 ad=25.52 as=25.52 pd=176.58 ps=176.58
+XPrep rep rep vss vss sky130_fd_pr__nfet_01v8_lvt W=132 L=1.5 ad=38.28 as=38.28 pd=264.58 ps=264.58
 
 * output clamp
 * Sinks M6 while the bias wakes, so vout rises once from vss after the release. It drops under
