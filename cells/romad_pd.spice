@@ -55,11 +55,11 @@ XCout out hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.
 * The n-well of the input pair sits on vdd and couples the supply into inn, where the 20 kohm
 * divider turns it into an input error. XWc draws a matching current from vdd and the common-gate
 * XWcg passes it into x, so the mirror takes it out of o1 against the error. The capacitor straight
-* on x cost 6 deg of phase margin, and behind a resistor it slowed the settling. 1.44 pF matches
+* on x cost 6 deg of phase margin, and behind a resistor it slowed the settling. 0.88 pF matches
 * the well of the drawn core; a 10% error leaves about 46 dB at tt.
 XWsrc s vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XWcg x pdi s s sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XWc s vdd sky130_fd_pr__cap_mim_m3_1 W=26.8 L=26.8
+XWc s vdd sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 
 * o1 return
 * XWbal feeds o1 through a copy of XWcg the 2.7 uA (tt) that XWsrc feeds x, at the same V_SD, so
@@ -68,7 +68,7 @@ XWc s vdd sky130_fd_pr__cap_mim_m3_1 W=26.8 L=26.8
 * after a wake; XWc2 makes s2 recharge as slowly as s, so x and o1 stay matched meanwhile.
 XWbal s2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XWcg2 o1 pdi s2 s2 sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XWc2 s2 vss sky130_fd_pr__cap_mim_m3_1 W=26.8 L=26.8
+XWc2 s2 vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 
 * wire load
 Cw1 timer vss 3f
