@@ -31,10 +31,17 @@ module romad(vdd, vss, inp, inn, out, pd, trim5, trim4, trim3, trim2, trim1, tri
     parameter real gout_k1 = 0;
     parameter real gout_k2 = 0;
 
-    // offset, input-referred: at code zero against the input level, then the weight of each magnitude bit
+    // offset, input-referred: a polynomial in the input level at code zero, then the weight of each magnitude bit.
+    // Outside vcm_low to vcm_high the polynomial holds its end values, because a degree-6 fit grows fast past its range.
     parameter real vos0 = 0;
     parameter real vos_k1 = 0;
     parameter real vos_k2 = 0;
+    parameter real vos_k3 = 0;
+    parameter real vos_k4 = 0;
+    parameter real vos_k5 = 0;
+    parameter real vos_k6 = 0;
+    parameter real vcm_low = 0.25;
+    parameter real vcm_high = 0.65;
     parameter real trim_w0 = 0.3e-3;
     parameter real trim_w1 = 0.6e-3;
     parameter real trim_w2 = 1.2e-3;
@@ -46,7 +53,7 @@ module romad(vdd, vss, inp, inn, out, pd, trim5, trim4, trim3, trim2, trim1, tri
     parameter real iq = 226e-6 from [0:inf);
     parameter real gpark = 10e-3 from (0:inf);
 
-    real supply, vsoft, gm1, g0, x, vcm, vid, vos, sign, on, s, i1max, i1, ileak, iclamp;
+    real supply, vsoft, gm1, g0, x, vcm, y, vid, vos, sign, on, s, i1max, i1, ileak, iclamp;
     real tauz, tau2, drive, isrc, isnk, iout, park;
 
     analog function real bit;
@@ -67,8 +74,10 @@ module romad(vdd, vss, inp, inn, out, pd, trim5, trim4, trim3, trim2, trim1, tri
 
         // offset against input level and trim code: the sign bit picks the direction, 1 raises out
         vcm = V(inp, vss) - vcm_mid;
+        y = min(max(V(inp, vss), vcm_low), vcm_high) - vcm_mid;
         sign = 2 * bit(V(trim5, vss), supply) - 1;
-        vos = vos0 + vos_k1 * vcm + vos_k2 * vcm * vcm + sign * (trim_w0 * bit(V(trim0, vss), supply) + trim_w1 * bit(V(trim1, vss), supply)
+        vos = vos0 + y * (vos_k1 + y * (vos_k2 + y * (vos_k3 + y * (vos_k4 + y * (vos_k5 + y * vos_k6)))))
+            + sign * (trim_w0 * bit(V(trim0, vss), supply) + trim_w1 * bit(V(trim1, vss), supply)
             + trim_w2 * bit(V(trim2, vss), supply) + trim_w3 * bit(V(trim3, vss), supply)
             + trim_w4 * bit(V(trim4, vss), supply));
 

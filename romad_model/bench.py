@@ -10,7 +10,7 @@ import numpy as np
 from romad_trim.cli import run_options
 
 from . import decks, fit, spectrum
-from .spice import BenchError, need, run, table, write_init
+from .spice import BenchError, named_table, need, run, table, write_init
 
 LEVELS = (0.25, 0.45, 0.65)
 CODES = (0, 1, -1, 2, -2, 4, -4, 8, -8, 16, -16)
@@ -23,7 +23,8 @@ PRINTED = {
     "isource": ("isource_ua", 1e6), "isink": ("isink_ma", 1e3), "headroom": ("headroom_v", 1),
     "footroom": ("footroom_v", 1), "gm1_k1": ("gm1_k1", 1), "gm1_k2": ("gm1_k2", 1), "gout_k1": ("gout_k1", 1),
     "gout_k2": ("gout_k2", 1), "vos0": ("vos0_uv", 1e6), "vos_k1": ("vos_k1_uv_per_v", 1e6),
-    "vos_k2": ("vos_k2_uv_per_v2", 1e6), "trim_w0": ("trim_w0_uv", 1e6), "trim_w1": ("trim_w1_uv", 1e6),
+    **{f"vos_k{power}": (f"vos_k{power}_uv_per_v{power}", 1e6) for power in range(2, fit.MAX_DEGREE + 1)},
+    "vcm_low": ("vcm_low_v", 1), "vcm_high": ("vcm_high_v", 1), "trim_w0": ("trim_w0_uv", 1e6), "trim_w1": ("trim_w1_uv", 1e6),
     "trim_w2": ("trim_w2_uv", 1e6), "trim_w3": ("trim_w3_uv", 1e6), "trim_w4": ("trim_w4_uv", 1e6),
     "tau_wake": ("tau_wake_ns", 1e9), "iq": ("iq_ua", 1e6), "gpark": ("gpark_ms", 1e3),
 }
@@ -45,6 +46,9 @@ def check_parameters(parameters):
             raise BenchError(f"model parameter {name} = {parameters[name]:g} must be positive")
     if not parameters["fp1"] < parameters["fp2"]:
         raise BenchError(f"poles out of order: fp1 {parameters['fp1']:g} Hz is not below fp2 {parameters['fp2']:g} Hz")
+    if not parameters["vcm_low"] < parameters["vcm_mid"] < parameters["vcm_high"]:
+        raise BenchError(f"the offset's input range {parameters['vcm_low']:g} to {parameters['vcm_high']:g} V "
+                         f"does not hold vcm_mid {parameters['vcm_mid']:g} V")
     return parameters
 
 
@@ -85,7 +89,17 @@ def write_parameters(path, parameters):
             writer.writerow([name, f"{parameters[name]:.9g}"])
 
 
-def fit_parameters(folder, header, netlist, cells, vdd):
+def inl_run(folder, name, head, deck):
+    """The inl bench's deck on the circuit of head: its printed gain and inl, and its levels and distances in V."""
+    found = run(folder, name, decks.bench_deck(deck, head))
+    gain, inl_uv = need(found, ("gain", "inl_uv"), name)
+    written = folder / "inl_distance.dat"
+    levels = named_table(written, ("vin", "distance_uv"))
+    written.replace(folder / f"{name}.dat")
+    return gain, inl_uv, levels[:, 0], levels[:, 1] * 1e-6
+
+
+def fit_parameters(folder, header, netlist, cells, vdd, inl_deck):
     """Runs the blocks at this corner and returns the card's parameters and the fit's own figures."""
     found = run(folder, "open_loop", decks.open_loop(header, netlist, cells))
     gm5, i6, rz, cc, iq, vout_mid, cin = need(found, ("gm5", "i6", "rz", "cc", "iq", "vout_mid", "cin"), "open_loop")
@@ -113,14 +127,11 @@ def fit_parameters(folder, header, netlist, cells, vdd):
     gain = fit.gain_against_output(shifted[:, 1], shifted[:, 2], out_levels)
     gout_k1, gout_k2 = fit.quadratic(out_levels, 1 / gain, vout_mid)
 
-    # what the closed-loop input error holds beyond the leak is the offset against input level
-    g0 = 2 * math.pi * fp1 * cc
-    x = out_levels - vout_mid
-    leak = g0 * (x + gout_k1 * x ** 2 / 2 + gout_k2 * x ** 3 / 3)
-    y = np.asarray(LEVELS) - LEVELS[1]
-    transconductance = 2 * math.pi * a0 * fp1 * cc * (1 + gm1_k1 * y + gm1_k2 * y ** 2)
-    offset = leak / transconductance - np.interp(LEVELS, vin, vid)
-    vos_k2, vos_k1, vos0 = np.polyfit(y, offset, 2)
+    # offset against input level: the inl levels' input error, less what the model's own leak and gm1 give
+    inl_gain, inl_uv, levels, distance = inl_run(folder, "inl_transistors", decks.transistor_head(header, netlist, cells), inl_deck)
+    own = {"a0": a0, "fp1": fp1, "cc": cc, "vmid": vout_mid, "vcm_mid": LEVELS[1], "gm1_k1": gm1_k1, "gm1_k2": gm1_k2,
+           "gout_k1": gout_k1, "gout_k2": gout_k2}
+    vos, degree, residual = fit.offset_against_level(own, levels, distance, inl_gain, (vin, vid, vout))
 
     found = run(folder, "step", decks.step(header, netlist, cells))
     slew = fit.slew(*need(found, ("slew_rise", "slew_fall"), "step"))
@@ -134,16 +145,17 @@ def fit_parameters(folder, header, netlist, cells, vdd):
     gpark = i6 * awake / ((1 - awake) ** 2 * vout_mid)
 
     parameters = {
-        "a0": a0, "fp1": fp1, "fp2": fp2, "fz": zero, "cc": cc, "cin": cin, "vmid": vout_mid, "vcm_mid": LEVELS[1],
-        "isat": slew * cc, "isource": i6, **FIXED, "gm1_k1": gm1_k1, "gm1_k2": gm1_k2, "gout_k1": gout_k1,
-        "gout_k2": gout_k2, "vos0": float(vos0), "vos_k1": float(vos_k1), "vos_k2": float(vos_k2), **{f"trim_w{bit}": weight for bit, weight in enumerate(weights)},
-        "tau_wake": tau_wake, "iq": iq, "gpark": gpark,
+        **own, "fp2": fp2, "fz": zero, "cin": cin, "isat": slew * cc, "isource": i6, **FIXED,
+        "vos0": vos[0], **{f"vos_k{power}": value for power, value in enumerate(vos) if power},
+        "vcm_low": float(levels[0]), "vcm_high": float(levels[-1]),
+        **{f"trim_w{bit}": weight for bit, weight in enumerate(weights)}, "tau_wake": tau_wake, "iq": iq, "gpark": gpark,
     }
-    extra = {"model_trim_step_uv": step * 1e6, "fit_misfit_db": misfit_db, "fit_misfit_deg": misfit_deg,
+    extra = {"model_trim_step_uv": step * 1e6, "inl_transistors_uv": inl_uv, "vos_fit_degree": degree,
+             "vos_fit_residual_uv": residual * 1e6, "fit_misfit_db": misfit_db, "fit_misfit_deg": misfit_deg,
              "slew_v_per_us": slew / 1e6, "release_ns": release * 1e9, "wake_transistors_ns": wake_ns, "gm5_ms": gm5 * 1e3, "rz_ohm": rz, "closed_gain": closed_gain,
              **{f"gm1_{index}_us": value * 1e6 for index, value in enumerate(gm1)},
              **{f"gain_{index}_db": 20 * math.log10(value) for index, value in enumerate(gain)}}
-    return check_parameters(parameters), extra
+    return check_parameters(parameters), extra, (levels, distance)
 
 
 def compare(folder, header, netlist, cells, card):
@@ -171,8 +183,8 @@ def arguments(argv):
     options = run_options(argparse.ArgumentParser(
         prog="python3 -m romad_model", description="Fit the Romad model at one corner and compare its settling with the transistors."))
     options.add_argument("--osdi", default=OSDI, help=f"compiled model (default {OSDI})")
-    options.add_argument("--sine", action="store_true",
-                         help="also run the 10 kHz distortion record on the model and, as its check, on the transistors")
+    options.add_argument("--inl-deck", default=decks.INL_DECK, help=f"the linearity bench whose stimulus the fit shares (default {decks.INL_DECK})")
+    options.add_argument("--sine", action="store_true", help="also run the 10 kHz distortion record on the transistors, as a check of the model's")
     return options.parse_args(argv)
 
 
@@ -187,6 +199,7 @@ def inputs(options):
     header = existing(options.header, "header ($SIGNOFF_HEADER)")
     netlist = existing(options.netlist, "netlist ($SIGNOFF_NETLIST)")
     osdi = existing(options.osdi, "compiled model (make model)")
+    inl_deck = existing(options.inl_deck, "inl deck")
     if not options.dir or not Path(options.dir).is_dir():
         raise BenchError(f"run folder {options.dir!r} not found ($SIGNOFF_DIR)")
     if options.vdd is None:
@@ -194,29 +207,37 @@ def inputs(options):
     cells = [existing(cell, "cell file") for cell in options.cells]
     if not any(cell.name == "romad_fb.spice" for cell in cells):
         raise BenchError("the cells hold no romad_fb.spice, which the model's divider needs")
-    return header, netlist, osdi, Path(options.dir).resolve(), options.vdd, cells
+    return header, netlist, osdi, inl_deck, Path(options.dir).resolve(), options.vdd, cells
 
 
 def main(argv=None):
     options = arguments(argv)
     try:
-        header, netlist, osdi, folder, vdd, cells = inputs(options)
+        header, netlist, osdi, inl_deck, folder, vdd, cells = inputs(options)
         write_init(folder, osdi)
-        parameters, extra = fit_parameters(folder, header, netlist, cells, vdd)
+        parameters, extra, (levels, distance) = fit_parameters(folder, header, netlist, cells, vdd, inl_deck)
         write_parameters(folder / "parameters.csv", parameters)
         card = folder / "romad_fit.lib"
         write_card(card, parameters)
         transistors, model = compare(folder, header, netlist, cells, card)
         found = run(folder, "wake_model", decks.wake(decks.model(header, cells, card)))
         (extra["wake_model_ns"],) = need(found, ("wake_ns",), "wake_model")
+
+        # the inl stimulus again, on the model: its distance against the transistors'
+        _, extra["inl_model_uv"], model_levels, model_distance = inl_run(folder, "inl_model", decks.model_head(header, cells, card), inl_deck)
+        if model_levels.shape != levels.shape or np.max(np.abs(model_levels - levels)) > 1e-6:
+            raise BenchError("the inl levels of the model are not those of the transistors")
+        extra["inl_model_error_uv"] = float(np.max(np.abs(model_distance - distance))) * 1e6
+
+        # the model's record, and with --sine a shorter one of the transistors as its check
         distortion = {}
+        records = [("model", "", decks.model(header, cells, card), 16)]
         if options.sine:
-            # the model's record, and a shorter one of the transistors as its check
-            for name, circuit, periods in (("model", decks.model(header, cells, card), 16),
-                                           ("transistors", decks.transistors(header, netlist, cells), 4)):
-                run(folder, f"sine_{name}", decks.sine(circuit, f"sine_{name}", periods))
-                measured = spectrum.measure(folder / f"sine_{name}.txt", 10e3)
-                distortion.update({f"{name}_{figure}": value for figure, value in measured.items()})
+            records.append(("transistors", "transistors_", decks.transistors(header, netlist, cells), 4))
+        for name, prefix, circuit, periods in records:
+            run(folder, f"sine_{name}", decks.sine(circuit, f"sine_{name}", periods))
+            measured = spectrum.measure(folder / f"sine_{name}.txt", 10e3)
+            distortion.update({f"{prefix}{figure}": value for figure, value in measured.items()})
     except spectrum.SpectrumError as error:
         print(f"romad_model: error: sine record: {error}", file=sys.stderr)
         return 1

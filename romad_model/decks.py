@@ -1,6 +1,10 @@
-"""ngspice decks of the model bench: the block runs that give the parameters, and the settle stimulus."""
+"""ngspice decks of the model bench: the block runs that give the parameters, and the stimuli it shares."""
 
-from romad_trim.cli import CELLS
+from pathlib import Path
+
+from .spice import BenchError
+
+INL_DECK = "benches/inl.sp"
 
 M5 = "@m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt"
 M6 = "@m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8"
@@ -49,15 +53,43 @@ def _trim_sources():
     return "".join(f"V{pin} {pin} 0 0\n" for pin in TRIM_PINS)
 
 
+def transistor_head(header, netlist, cells):
+    """The kit, the core and every other cell, up to romad."""
+    return _head("transistors", header, netlist, cells)
+
+
+def model_head(header, cells, card):
+    """A romad made of the fitted card at the place of romad_amp and the kit's divider."""
+    pins = " ".join(TRIM_PINS)
+    return (f'* romad model bench: model\n.include "{header}"\n.include "{_divider(cells)}"\n.include "{card}"\n'
+            f".subckt romad vdd vss vin vout pd {pins}\nXamp vdd vss vin inn vout pd {pins} romad_fit\n"
+            f"Xfb vout inn vss romad_fb\n.ends romad\n")
+
+
+def _dut(head):
+    return head + f"Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad\n"
+
+
 def transistors(header, netlist, cells):
     """romad at gain 2 on vin and vout, for the stimuli that the model shares."""
-    return _head("transistors", header, netlist, cells) + f"Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad\n"
+    return _dut(transistor_head(header, netlist, cells))
 
 
 def model(header, cells, card):
-    """The fitted card at the place of romad_amp, with the kit's divider."""
-    return (f'* romad model bench: model\n.include "{header}"\n.include "{_divider(cells)}"\n.include "{card}"\n'
-            f"Xamp vdd 0 vin inn vout pd {' '.join(TRIM_PINS)} romad_fit\nXfb vout inn 0 romad_fb\n")
+    """The same, with the model in romad."""
+    return _dut(model_head(header, cells, card))
+
+
+def bench_deck(path, head):
+    """A deck of benches/ on another circuit: its title and .include lines give way to head, the rest is kept."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the bench deck {path}: {error.strerror}") from None
+    body = [line for line in lines[1:] if not line.lstrip().lower().startswith(".include")]
+    if not any(line.strip() for line in body):
+        raise BenchError(f"the bench deck {path} holds nothing after its title")
+    return head + "\n".join(body) + "\n"
 
 
 def open_loop(header, netlist, cells, vin=0.45):

@@ -1,4 +1,4 @@
-"""Model parameters from block runs: the pole fit, the slew, the trim table and the nonlinearities from three levels."""
+"""Model parameters from block runs: the pole fit, the slew, the trim table, the nonlinearities and the offset polynomial."""
 
 import math
 
@@ -9,6 +9,12 @@ from .spice import BenchError
 # largest misfit of the pole fit that still stands for the circuit at the crossover
 MISFIT_DB = 2.0
 MISFIT_DEG = 10.0
+
+# offset polynomial: the lowest degree whose largest residual is under the tolerance, at most MAX_DEGREE
+MIN_DEGREE = 2
+MAX_DEGREE = 6
+TOLERANCE = 1e-6
+CONDITION = 1e4
 
 
 def two_pole(frequency, zero):
@@ -163,3 +169,95 @@ def trim_table(vout_by_code, closed_gain):
         weights.append((up - down) / 2 / closed_gain)
     step = sum(weights) / 31
     return weights, step
+
+
+def transfer_levels(vin, distance, gain, sweep_vin, sweep_vout):
+    """vout at each level of the inl deck, from its end-point gain and its distance from that line.
+
+    The deck prints neither end point, so the line is placed on the closed-loop DC sweep by its mean
+    difference over the range. Only the constant of the offset hangs on the sweep."""
+    vin, distance = _finite_levels(vin, distance, "inl levels")
+    if not (math.isfinite(gain) and gain > 0):
+        raise BenchError(f"the inl gain {gain} is not a positive number")
+    sweep_vin = np.asarray(sweep_vin, dtype=float)
+    sweep_vout = np.asarray(sweep_vout, dtype=float)
+    if len(sweep_vin) < 2 or np.any(np.diff(sweep_vin) <= 0) or vin[0] < sweep_vin[0] - 1e-3 or vin[-1] > sweep_vin[-1] + 1e-3:
+        raise BenchError("the closed-loop DC sweep does not cover the inl levels")
+    line = gain * vin + distance
+    return line + float(np.mean(np.interp(vin, sweep_vin, sweep_vout) - line))
+
+
+def divider(vout, vinn):
+    """Slope and intercept of inn against out over a DC sweep; the divider must be a straight line."""
+    vout = np.asarray(vout, dtype=float)
+    vinn = np.asarray(vinn, dtype=float)
+    if len(vout) < 3 or len(vout) != len(vinn) or not (np.all(np.isfinite(vout)) and np.all(np.isfinite(vinn))):
+        raise BenchError("the divider needs at least three finite points of out and inn")
+    slope, intercept = np.polyfit(vout, vinn, 1)
+    bow = np.max(np.abs(slope * vout + intercept - vinn))
+    if not 0 < slope < 1 or bow > 1e-6:
+        raise BenchError(f"inn against out is not a divider: slope {slope:.6g}, {bow * 1e6:.3g} uV off its line")
+    return float(slope), float(intercept)
+
+
+def input_difference(parameters, vin, vout):
+    """The input difference that the model itself needs to hold vout at vin: its leak over its gm1.
+
+    These are the model's own equations at DC, so what the finite gain and gm1 against the input level
+    already give is not fitted a second time by the offset."""
+    x = np.asarray(vout, dtype=float) - parameters["vmid"]
+    y = np.asarray(vin, dtype=float) - parameters["vcm_mid"]
+    g0 = 2 * math.pi * parameters["fp1"] * parameters["cc"]
+    leak = g0 * (x + parameters["gout_k1"] * x ** 2 / 2 + parameters["gout_k2"] * x ** 3 / 3)
+    gm1 = g0 * parameters["a0"] * (1 + parameters["gm1_k1"] * y + parameters["gm1_k2"] * y ** 2)
+    if np.any(gm1 <= 0):
+        raise BenchError("gm1 falls to zero inside the input range")
+    return leak / gm1
+
+
+def offset_against_level(own, levels, distance, gain, sweep):
+    """The offset polynomial of a part from its inl levels, its end-point gain and distance, and a closed-loop
+    DC sweep (vin, vin - inn, vout) that places the line and gives the divider; own holds the model's parameters
+    of gain and gm1."""
+    sweep_vin, sweep_vid, sweep_vout = (np.asarray(column, dtype=float) for column in sweep)
+    slope, intercept = divider(sweep_vout, sweep_vin - sweep_vid)
+    vout = transfer_levels(levels, distance, gain, sweep_vin, sweep_vout)
+    error = np.asarray(levels, dtype=float) - (slope * vout + intercept)
+    return offset_polynomial(levels, input_difference(own, levels, vout) - error, own["vcm_mid"])
+
+
+def offset_polynomial(levels, offsets, centre):
+    """Coefficients of offset = sum c_k (level - centre)^k, lowest first, with the degree and the largest residual.
+
+    The degree rises from MIN_DEGREE until the largest residual is under TOLERANCE, or stops at MAX_DEGREE.
+    The levels are scaled onto -1 to 1 for the fit, and a basis that is still ill-conditioned there fails."""
+    levels, offsets = _finite_levels(levels, offsets, "offset against input level")
+    if len(levels) < 2 * (MAX_DEGREE + 1):
+        raise BenchError(f"{len(levels)} input levels for a polynomial of up to degree {MAX_DEGREE}: "
+                         f"at least {2 * (MAX_DEGREE + 1)} are needed")
+    y = levels - centre
+    span = np.max(np.abs(y))
+    basis = np.vander(y / span, MAX_DEGREE + 1, increasing=True)
+    condition = np.linalg.cond(basis)
+    if not condition < CONDITION:
+        raise BenchError(f"the input levels {levels[0]:.4g} to {levels[-1]:.4g} V about {centre:.4g} V give a "
+                         f"polynomial basis with condition number {condition:.3g} (limit {CONDITION:g})")
+    for degree in range(MIN_DEGREE, MAX_DEGREE + 1):
+        scaled, *_ = np.linalg.lstsq(basis[:, :degree + 1], offsets, rcond=None)
+        residual = float(np.max(np.abs(basis[:, :degree + 1] @ scaled - offsets)))
+        if residual <= TOLERANCE:
+            break
+    coefficients = [float(value / span ** power) for power, value in enumerate(scaled)]
+    return coefficients + [0.0] * (MAX_DEGREE - degree), degree, residual
+
+
+def _finite_levels(levels, values, what):
+    levels = np.asarray(levels, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if levels.ndim != 1 or levels.shape != values.shape or len(levels) < 3:
+        raise BenchError(f"{what}: expected matching columns of at least three points")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values))):
+        raise BenchError(f"{what}: a value that is not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise BenchError(f"{what}: the input levels do not rise")
+    return levels, values

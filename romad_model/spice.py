@@ -83,3 +83,29 @@ def table(path, columns):
     if not np.all(np.isfinite(data)):
         raise BenchError(f"{path} holds a value that is not finite")
     return np.column_stack([data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)])
+
+
+def named_table(path, names):
+    """A wrdata file written with wr_vecnames: a header line of exactly these names, then rows of numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != list(names):
+        found = " ".join(lines[0]) if lines else "nothing"
+        raise BenchError(f"{path} begins with {found!r}, not the header {' '.join(names)!r}")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: {' '.join(fields)[:60]!r} is not a row of numbers") from None
+        if len(row) != len(names):
+            raise BenchError(f"{path}, line {number}: {len(row)} columns, not {len(names)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    return data

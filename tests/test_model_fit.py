@@ -115,7 +115,8 @@ def good_parameters():
     return {"a0": 6790, "fp1": 1973, "fp2": 17.8e6, "fz": 1.05e9, "cc": 2e-12, "cin": 0.7e-12, "vmid": 0.898,
             "vcm_mid": 0.45, "isat": 23.8e-6, "isource": 179e-6, "isink": 5e-3, "headroom": 0.2, "footroom": 0.05,
             "gm1_k1": -0.14, "gm1_k2": -0.04, "gout_k1": -0.02, "gout_k2": 0.2, "vos0": -941e-6, "vos_k1": 277e-6,
-            "vos_k2": -658e-6, "trim_w0": 379e-6, "trim_w1": 759e-6, "trim_w2": 1517e-6, "trim_w3": 3035e-6,
+            "vos_k2": -658e-6, "vos_k3": 120e-6, "vos_k4": 0.0, "vos_k5": 0.0, "vos_k6": 0.0, "vcm_low": 0.25,
+            "vcm_high": 0.65, "trim_w0": 379e-6, "trim_w1": 759e-6, "trim_w2": 1517e-6, "trim_w3": 3035e-6,
             "trim_w4": 6071e-6, "tau_wake": 212e-9, "iq": 229e-6, "gpark": 10e-3}
 
 
