@@ -71,14 +71,21 @@ accuracy: layout model
 	done; done
 
 # 10 kHz sine over the whole output range: the model bench fits the model at each corner and runs
-# 16 periods on it and, as its check, 4 periods on the transistors
+# 16 periods on it and, as its check, 4 periods on the transistors. The crossings have no model bench
+# of their own, so each configuration gets a throw-away copy with one.
 DISTORTION_CORNERS := tt ss_cold ff_hot
+DISTORTION_CROSSINGS := fs_hot_low
 distortion: layout model
 	mkdir -p build/distortion
-	printf '%s\n' 'include = "signoff/romad.toml"' '' '[[bench]]' 'name = "distortion"' \
-		'command = "python3 -m romad_model --sine"' 'cell = "romad_core"' > build/distortion/romad_distortion.toml
+	for config in romad romad_crossings; do \
+		printf '%s\n' "include = \"signoff/$$config.toml\"" '' '[[bench]]' 'name = "distortion"' \
+			'command = "python3 -m romad_model --sine"' 'cell = "romad_core"' > build/distortion/$${config}_distortion.toml; \
+	done
 	for corner in $(DISTORTION_CORNERS); do \
-		$(SIGNOFF) sim build/distortion/romad_distortion.toml distortion --corner $$corner --out build/distortion/$$corner | head -1; \
+		$(SIGNOFF) sim build/distortion/romad_distortion.toml distortion --corner $$corner -j 1 --out build/distortion/$$corner | head -1; \
+	done
+	for corner in $(DISTORTION_CROSSINGS); do \
+		$(SIGNOFF) sim build/distortion/romad_crossings_distortion.toml distortion --corner $$corner -j 1 --out build/distortion/$$corner | head -1; \
 	done
 
 # datasheet tables, from the copies that the signoff target keeps in build/datasheet
