@@ -125,7 +125,7 @@ Open items are listed in signoff/pending, and CI prints that list.
 
 ## Model
 
-model/romad.va is a behavioural model of romad_amp for OpenVAF, with the same ports. `make model` compiles it into build/model/romad.osdi, which signoff/romad.toml loads through [spice] osdi. It is a two-pole, one-zero amplifier built as the circuit is: a first stage whose current i1 = isat tanh(gm1 vid / isat) charges an integrating capacitor Cc against a leak whose conductance sets the DC gain a0, then the second pole fp2 and the compensation zero fz, and a 1 S output follower whose source current is limited to M6's current. The input difference carries the offset, which is a quadratic in the input level plus a signed sum of the five bit weights of the trim code. gm1 is a quadratic in the input level and the leak's conductance a quadratic in the output level, each through three levels, and they are what distort the output at 10 kHz together with the offset's dependence on the input level. pd is a continuous input: a bias fraction s follows it with the wake's time constant and scales gm1, isat and the output current, and while s is small an output clamp holds vout at vss and lets go where the circuit's release timer does.
+model/romad.va is a behavioural model of romad_amp for OpenVAF, with the same ports. `make model` compiles it into build/model/romad.osdi, which signoff/romad.toml loads through [spice] osdi. It is a two-pole, one-zero amplifier built as the circuit is: a first stage whose current i1 = isat tanh(gm1 vid / isat) charges an integrating capacitor Cc against a leak whose conductance sets the DC gain a0, then the second pole fp2 and the compensation zero fz, and a 1 S output follower whose source current is limited to M6's current. The input difference carries the offset, which is a polynomial of up to degree 6 in the input level plus a signed sum of the five bit weights of the trim code. Outside the fitted input range (vcm_low to vcm_high) the polynomial holds its end values, because a degree-6 fit grows fast past its range. gm1 is a quadratic in the input level and the leak's conductance a quadratic in the output level, each through three levels. The offset polynomial takes up whatever static error these two leave, so the model's DC transfer is the circuit's, knee included, and the three together are what distort the output at 10 kHz. pd is a continuous input: a bias fraction s follows it with the wake's time constant and scales gm1, isat and the output current, and while s is small an output clamp holds vout at vss and lets go where the circuit's release timer does.
 
 The model bench (`python3 -m romad_model`, bench model of signoff/romad.toml, cell romad_core) runs the blocks at the corner it is given, through the kit header and the extracted core that signoff hands it, and takes every parameter from a run:
 
@@ -137,17 +137,19 @@ The model bench (`python3 -m romad_model`, bench model of signoff/romad.toml, ce
 | isat | Cc times the mean slew of a 0.4 V input step each way |
 | gm1_k1, gm1_k2 | the core with its bias and o1 held at its closed-loop level, at vin 0.25, 0.45 and 0.65 V |
 | gout_k1, gout_k2 | inp at 0.45 V and a DC source between the divider and inn, which moves the output over its range |
-| vos0, vos_k1, vos_k2 | the closed-loop DC sweep of vin, less the input difference that the finite gain accounts for |
+| vos0, vos_k1 to vos_k6, vcm_low, vcm_high | the inl bench's staircase on the transistors (41 settled levels of vin 0.25 to 0.65 V), less the input difference that the model's own leak and gm1 account for |
 | trim_w0 to trim_w4 | the operating point at codes +-1, +-2, +-4, +-8 and +-16, input-referred |
 | tau_wake, gpark | the wake: the bias current on Rs reaching 63% of final, and the release time |
 | isink, headroom, footroom | fixed at 5 mA, 0.2 V and 0.05 V: no run shows M5 limiting or the output at a rail |
 
-It then runs the settle bench's stimulus through the transistors and through the model and prints settle_error_pct, the trim step model_trim_step_uv (positive when trim5 = 1 raises vout) and every parameter. The same bench at the three corners (`signoff sim signoff/romad.toml model --corner C`, run by `make distortion` on the sources of these results):
+The staircase is not copied into the model bench. The bench reads benches/inl.sp, replaces its title and .include lines with its own (the kit header, the extracted core and the other cells), and runs it. The deck prints the gain and writes the distance from the end-point line at each level but no end point, so the line is placed on the closed-loop DC sweep by their mean difference, and only vos0 depends on that sweep. The input error at each level, vin - v(inn), less the model's leak over its gm1 at the same vin and vout, is the offset. We take the lowest degree from 2 to 6 whose largest residual is under 1 uV, and the bench prints that degree and residual as vos_fit_degree and vos_fit_residual_uv. The fit fails on fewer than 14 levels, on levels that do not rise, and on a polynomial basis whose condition number exceeds 1e4 once the levels are scaled onto -1 to 1.
+
+The bench then runs through the model the settle bench's stimulus (also through the transistors), the inl staircase and the 10 kHz sine of the Distortion section. It prints settle_error_pct, the trim step model_trim_step_uv (positive when trim5 = 1 raises vout), inl_transistors_uv and inl_model_uv with inl_model_error_uv (the largest difference between the two distances), thd_db of the model and every parameter. The same bench at the three corners (`signoff sim signoff/romad.toml model --corner C -j 1`, sources of commit b54ff6b):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | settling, transistors / model (ns) | 257.0 / 260.4 | 289.1 / 282.4 | 210.9 / 215.9 |
-| settle_error_pct (row at tt: -15 to 15) | 1.34 | -2.33 | 2.39 |
+| settle_error_pct (row at tt: -15 to 15) | 1.31 | -2.32 | 2.38 |
 | wake, transistors / model, vin 0.45 V (ns) | 887 / 811 | 1221 / 1049 | 675 / 650 |
 | model_trim_step_uv (row at tt: 200 to 450) | 379.4 | 311.1 | 445.4 |
 | a0 (dB) / fp1 (kHz) / fp2 (MHz) / fz (GHz) | 76.3 / 2.05 / 18.3 / 1.05 | 75.6 / 1.80 / 16.6 / 1.24 | 76.0 / 2.69 / 20.0 / 1.22 |
@@ -155,12 +157,29 @@ It then runs the settle bench's stimulus through the transistors and through the
 | slew (V/us) / isat (uA) / isource (uA) | 11.9 / 24.1 / 178.6 | 7.8 / 17.5 / 123.5 | 17.5 / 31.3 / 248.1 |
 | gm1 at vin 0.25 / 0.45 / 0.65 V (uS) | 198.9 / 193.7 / 187.8 | 180.9 / 174.4 / 166.3 | 222.8 / 218.9 / 213.5 |
 | DC gain at vout 0.5 / 0.9 / 1.3 V (dB) | 76.0 / 76.3 / 76.1 | 75.2 / 75.6 / 75.3 | 75.6 / 76.0 / 75.7 |
-| vos0 (uV) / vos_k1 (uV/V) / vos_k2 (uV/V2) | -1149 / 344 / -901 | -922 / 94 / -112 | -1505 / 1537 / -5047 |
+| vos0 (uV) | -1149 | -922 | -1505 |
+| vos_fit_degree / vos_fit_residual_uv | 4 / 0.46 | 3 / 0.25 | 6 / 0.22 |
+| inl, transistors / model (uV) | 79.6 / 79.5 | 14.6 / 14.4 | 446.9 / 446.7 |
+| inl_model_error_uv | 1.4 | 0.8 | 1.1 |
+| thd_db of the model (dB) | -80.1 | -87.4 | -65.5 |
 | tau_wake (ns) / release (ns) | 234 / 598 | 394 / 876 | 101 / 430 |
 
 ## Distortion
 
-`make distortion` runs a 10 kHz sine over the whole output range (vin 0.45 V plus and minus 0.2 V through 2 kohm, gain 2 into 4 pF) through the model for 16 periods and, as its check, through the transistors for 4 periods, and takes THD and SFDR from an FFT of each coherent record (romad_model/spectrum.py). THD is -80.3 dB on the model and on the transistors at tt, almost all of it the second harmonic; the figures at every corner are in Runs outside CI. The largest part comes from the offset's dependence on the input level: with vos_k1 and vos_k2 set to zero the model reads -93.2 dB at tt.
+The model bench runs a 10 kHz sine over the whole output range (vin 0.45 V plus and minus 0.2 V through 2 kohm, gain 2 into 4 pF) through the model for one period to settle and 16 periods to measure. It takes THD (harmonics 2 to 9), SFDR and the second and third harmonics from an FFT of the coherent record (romad_model/spectrum.py) and prints them as thd_db, sfdr_db, h2_db and h3_db. With `--sine` it also runs the same deck on the transistors for 4 periods as a check and prints those figures with the prefix transistors_. `make distortion` runs the bench that way at tt, ss_cold and ff_hot and at the crossing fs_hot_low (fs, 1.62 V, 85 C), through throw-away configurations under build/distortion that include signoff/romad.toml or signoff/romad_crossings.toml. One corner alone is `make distortion DISTORTION_CORNERS=tt DISTORTION_CROSSINGS=`.
+
+The figures below were made by `make distortion` on the sources of commit b54ff6b:
+
+| figure | tt | ss_cold | ff_hot | fs_hot_low |
+|---|---|---|---|---|
+| THD, model / transistors (dB) | -80.1 / -80.3 | -87.4 / -91.4 | -65.5 / -65.5 | -45.8 / -45.7 |
+| second harmonic, model / transistors (dB) | -80.3 / -80.5 | -87.4 / -91.6 | -65.9 / -66.0 | -46.6 / -46.6 |
+| third harmonic, model / transistors (dB) | -93.0 / -92.8 | -106.0 / -105.9 | -76.0 / -76.0 | -53.8 / -53.8 |
+| inl of the transistors (uV) | 79.6 | 14.6 | 446.9 | 4578 |
+| vos_fit_degree / vos_fit_residual_uv | 4 / 0.46 | 3 / 0.25 | 6 / 0.22 | 6 / 8.7 |
+| inl_model_error_uv | 1.4 | 0.8 | 1.1 | 31 |
+
+The third harmonic of the model now follows the transistors' within 0.2 dB at every corner, where the quadratic offset left it 3 to 40 dB under (Runs outside CI, sources of commit 964b008). At fs_hot_low the input device nears triode at vin 0.25 V, and the degree-6 polynomial follows that knee to within 8.7 uV input-referred, and the model's THD lies within 0.01 dB of the transistors' (-45.751 against -45.750 dB). At ss_cold the model's second harmonic is 4 dB above the transistors' although its staircase matches theirs to within 0.8 uV, so that difference comes from the model's dynamics at 10 kHz and not from its static transfer. The static transfer error sets the THD. With vos_k1 to vos_k6 set to zero in the same card (ngspice alone on the bench's sine deck) the model reads -93.2 dB at tt, -97.7 dB at ff_hot and -98.8 dB at fs_hot_low.
 
 ## Views shipped
 
