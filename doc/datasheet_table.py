@@ -16,6 +16,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 TABLE_CORNERS = ("tt", "ss_cold", "ff_hot")
+LINEARITY = {
+    "inl.inl_uv": "DC linearity, end-point",
+    "model.thd_db": "THD, 10 kHz over the output range, model",
+    "core.x_minus_o1_mv": "x above o1",
+    "core.vsd_min_v": "least V_SD of the pair",
+    "core.vsd_tail_v": "V_SD of the tail",
+}
 
 
 class TableError(Exception):
@@ -153,6 +160,7 @@ class Result:
     source: str
     crossing: tuple = None
     crossing_misses: list = field(default_factory=list)
+    label: str = ""
 
     def numbers(self):
         return [value for value, _ in self.values.values()]
@@ -233,18 +241,30 @@ def judge(rows, values, pending, source):
                              + (f" and {len(absent) - 5} more" if len(absent) > 5 else ""))
         if extra := [where for where in found if where not in row.expected()]:
             raise TableError(f"{source}: row {row.name} has figures at {', '.join(extra[:5])}, where it should not run")
-        results.append(Result(row, found, waiting, source))
+        results.append(Result(row, found, waiting, source, label=row.name))
     return results
 
 
+def label_repeats(results):
+    """A row name used by more than one configuration is shown with its configuration."""
+    configs = {}
+    for result in results:
+        configs.setdefault(result.row.name, set()).add(result.row.config)
+    for result in results:
+        if len(configs[result.row.name]) > 1:
+            result.label = f"{result.row.name} ({result.row.config})"
+
+
 def add_crossings(results, crossing_results):
-    """The worst crossing of each row: same name, or else the same figure under a name no row has."""
+    """The worst crossing of each row: same name, or else the same figure under a name no row has,
+    and in either case the same limits."""
     names = {result.row.name for result in results}
     for result in results:
-        matches = [other for other in crossing_results if other.row.name == result.row.name]
+        limits = (result.row.low, result.row.high)
+        alike = [other for other in crossing_results if (other.row.low, other.row.high) == limits]
+        matches = [other for other in alike if other.row.name == result.row.name]
         if not matches:
-            matches = [other for other in crossing_results
-                       if other.row.figure == result.row.figure and other.row.name not in names]
+            matches = [other for other in alike if other.row.figure == result.row.figure and other.row.name not in names]
         if len(matches) != 1 or not matches[0].values:
             continue
         other = matches[0]
@@ -274,13 +294,36 @@ def rows_table(results):
     header = ["row", "limit", "min", "typ (tt)", "max", "samples", "worst crossing", "unit", "E/S", "status", "run"]
     lines = []
     for result in results:
-        crossing = ""
-        if result.crossing:
-            value, where, _ = result.crossing
-            crossing = f"{number(value)} ({where})"
-        lines.append([result.row.name, result.row.limit_text(), result.minimum(), result.typical(), result.maximum(),
+        crossing = crossing_text(result)
+        lines.append([result.label, result.row.limit_text(), result.minimum(), result.typical(), result.maximum(),
                       result.samples(), crossing, result.row.unit, result.netlist(), result.status(), result.run()])
     return list_table(header, lines)
+
+
+def crossing_text(result):
+    if not result.crossing:
+        return ""
+    value, where, _ = result.crossing
+    return f"{number(value)} ({where})"
+
+
+def linearity_table(results):
+    """The rows of the LINEARITY figures at each table corner, and a line naming those that no row judges."""
+    header = ["figure", "row", "limit", *TABLE_CORNERS, "worst crossing", "unit", "status", "run"]
+    lines = []
+    for figure, words in LINEARITY.items():
+        for result in results:
+            if result.row.figure != figure:
+                continue
+            corners = [number(result.values[corner][0]) if corner in result.values else "" for corner in TABLE_CORNERS]
+            lines.append([words, result.label, result.row.limit_text(), *corners, crossing_text(result),
+                          result.row.unit, result.status(), result.run()])
+    text = list_table(header, lines)
+    judged = {result.row.figure for result in results}
+    if absent := [f"{figure} ({words})" for figure, words in LINEARITY.items() if figure not in judged]:
+        configs = ", ".join(dict.fromkeys(result.row.config for result in results))
+        text += f"\nNot judged by any row of {configs}, so not in the table: {', '.join(absent)}.\n"
+    return text
 
 
 def crossings_table(results):
@@ -319,6 +362,7 @@ def main(argv=None):
     parser.add_argument("--pending", help="the pending list (default ROOT/signoff/pending)")
     parser.add_argument("--out", default=str(ROOT / "doc/datasheet_rows.rst"))
     parser.add_argument("--crossings-out", default=str(ROOT / "doc/datasheet_crossings.rst"))
+    parser.add_argument("--linearity-out", default=str(ROOT / "doc/datasheet_linearity.rst"))
     args = parser.parse_args(argv)
     if not args.values:
         parser.error("give at least one --values CONFIG CSV")
@@ -336,11 +380,15 @@ def main(argv=None):
             _, rows = rows_of(config_path, root)
             crossing_results = judge(rows, read_values(values_path), pending, Path(config_path).as_posix())
             add_crossings(results, crossing_results)
+        label_repeats(results)
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1
 
-    Path(args.out).write_text(banner([path for _, path in args.values]) + rows_table(results))
+    values_files = [path for _, path in args.values]
+    Path(args.out).write_text(banner(values_files) + rows_table(results))
+    crossings_file = [args.crossings[1]] if args.crossings else []
+    Path(args.linearity_out).write_text(banner(values_files + crossings_file) + linearity_table(results))
     if args.crossings:
         Path(args.crossings_out).write_text(banner([args.crossings[1]]) + corners_table(args.crossings[0], root)
                                             + "\n" + crossings_table(crossing_results))

@@ -31,3 +31,21 @@ name = "phase_margin"
 figure = "loop.phase_margin_deg"
 min = 55
 unit = "deg"
+
+[[spec]]
+name = "inl"
+figure = "inl.inl_uv"
+max = 160
+unit = "uV"
+
+[[spec]]
+name = "pair_headroom"
+figure = "core.vsd_min_v"
+min = 0.3
+unit = "V"
+
+[[spec]]
+name = "tail_headroom"
+figure = "core.vsd_tail_v"
+min = 0.12
+unit = "V"
