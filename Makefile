@@ -90,16 +90,23 @@ datasheet:
 
 # datasheet plots: one folder a run under build/plots, two simulations at a time on one thread each.
 # TRIM_RUN=build/signoff/romad.sim.trim plots the 300 samples of make mismatch in place of 30.
+# A corner other than tt, ss_cold and ff_hot is a crossing, and runs from signoff/romad_crossings.toml.
 TRIM_RUN ?=
-PLOT_RUNS := settle:tt settle:ss_cold settle:ff_hot loop:tt wake:tt noise:tt model:tt $(if $(TRIM_RUN),,trim:tt)
+# The linearity plot shows one crossing beside the three corners. fs_hot_low has the worst inl of
+# the crossings and the least pair headroom (signoff/pending), so it stays fixed until a run says otherwise.
+INL_CROSSING := fs_hot_low
+PLOT_RUNS := settle:tt settle:ss_cold settle:ff_hot loop:tt wake:tt noise:tt model:tt $(if $(TRIM_RUN),,trim:tt) \
+	inl:tt inl:ss_cold inl:ff_hot inl:$(INL_CROSSING)
 plots: layout model
 	mkdir -p build/plots
 	printf '%s\n' $(PLOT_RUNS) | xargs -P 2 -I RUN sh -c '\
 		bench=$${0%%:*}; corner=$${0#*:}; samples=; [ $$bench = trim ] && samples="--samples 30"; \
-		$(SIGNOFF) sim signoff/romad.toml $$bench --corner $$corner $$samples -j 1 --out build/plots/$${bench}_$$corner \
+		case $$corner in tt|ss_cold|ff_hot) config=signoff/romad.toml;; *) config=signoff/romad_crossings.toml;; esac; \
+		$(SIGNOFF) sim $$config $$bench --corner $$corner $$samples -j 1 --out build/plots/$${bench}_$$corner \
 			> build/plots/$${bench}_$$corner.log \
 			|| echo "plots: $$bench at $$corner failed or missed a row, see build/plots/$${bench}_$$corner.log"' RUN
-	$(PYTHON) doc/plots.py --runs build/plots --trim $(or $(TRIM_RUN),build/plots/trim_tt) --model build/plots/model_tt
+	$(PYTHON) doc/plots.py --runs build/plots --trim $(or $(TRIM_RUN),build/plots/trim_tt) --model build/plots/model_tt \
+		--inl-crossing $(INL_CROSSING)
 
 clean:
 	rm -rf build .pytest_cache

@@ -15,6 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/romad.toml"
+CROSSINGS_CONFIG = "signoff/romad_crossings.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 BAND_V = 160e-6
@@ -23,6 +24,8 @@ FINAL_WINDOW_S = (2.3e-6, 2.5e-6)
 RELEASE_S = 1e-6
 TRIM_LIMIT_UV = 300
 DRIFT_LIMIT_UV_PER_C = 3
+INL_LIMIT_UV = 160
+INPUT_RANGE_V = (0.25, 0.65)
 FIGURE = dict(figsize=(6.4, 4.0), dpi=100)
 # what the runs simulate; a change elsewhere (the documents, these plots) leaves the sources clean
 SIMULATED = ("cells", "benches", "layout", "model", "romad_model", "romad_trim", "signoff", "Makefile")
@@ -129,6 +132,37 @@ def read_noise(path):
     return columns["frequency"], columns["onoise_spectrum"]
 
 
+def read_inl(path):
+    """vin (V) and vout's distance from the line through its end points (uV), as benches/inl.sp writes them."""
+    columns = read_columns(path, ["vin", "distance_uv"])
+    vin, distance = columns["vin"], columns["distance_uv"]
+    if abs(vin[0] - INPUT_RANGE_V[0]) > 5e-3 or abs(vin[-1] - INPUT_RANGE_V[1]) > 5e-3:
+        raise PlotError(f"{path}: vin runs from {vin[0]:g} to {vin[-1]:g} V, not over the input range")
+
+    # the line passes through both ends, so anything else there is a file of another kind
+    if max(abs(distance[0]), abs(distance[-1])) > 0.01:
+        raise PlotError(f"{path}: distance at the end points is {distance[0]:g} and {distance[-1]:g} uV, not 0")
+    return vin, distance
+
+
+def inl_worst(vin, distance):
+    """The level farthest from the end-point line, as (vin, signed distance)."""
+    index = int(np.argmax(np.abs(distance)))
+    return vin[index], distance[index]
+
+
+def read_inl_run(folder):
+    """An inl run's distances and worst level, checked against the inl_uv that the deck printed."""
+    vin, distance = read_inl(Path(folder) / "inl_distance.dat")
+    at, worst = inl_worst(vin, distance)
+    printed = read_figures(Path(folder) / "run.log").get("inl_uv")
+    if printed is None:
+        raise PlotError(f"{folder}/run.log: no inl_uv line")
+    if abs(abs(worst) - printed) > 1e-4 * printed + 1e-3:
+        raise PlotError(f"{folder}: inl_distance.dat gives {abs(worst):g} uV, run.log inl_uv = {printed:g}")
+    return vin, distance, (at, worst)
+
+
 def read_steps(path):
     """Untrimmed and trimmed offset (uV) and the drift at both ends (uV/C) from one part's steps.csv."""
     path = Path(path)
@@ -193,10 +227,10 @@ def read_compare(path):
 
 
 # run folders
-def bench_folder(out, bench, corner):
+def bench_folder(out, bench, corner, config=CONFIG):
     folder = Path(out) / "spec" / bench / corner
     if not folder.is_dir():
-        raise PlotError(f"{folder}: no run folder; run `signoff sim {CONFIG} {bench} --corner {corner} --out {out}`")
+        raise PlotError(f"{folder}: no run folder; run `signoff sim {config} {bench} --corner {corner} --out {out}`")
     return folder
 
 
@@ -210,12 +244,15 @@ def core_words(out):
     return "romad_core netlist unknown"
 
 
-def sources():
+def sources(root=ROOT):
+    """The last commit that changed what the runs simulate, so that a commit of documents alone keeps the name."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *SIMULATED], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", *SIMULATED], cwd=ROOT).returncode != 0
+        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", *SIMULATED], cwd=root).returncode != 0
     except (OSError, subprocess.CalledProcessError):
+        return "sources unknown"
+    if not commit:
         return "sources unknown"
     return f"sources {commit}" + " dirty" * dirty
 
@@ -232,14 +269,14 @@ def figure(rows=1, **options):
 
 def finish(fig, path, caption):
     fig.text(0.01, 0.01, caption, fontsize=6, color="0.3", ha="left", va="bottom")
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, 0.04 * (caption.count("\n") + 1), 1, 1))
     fig.savefig(path, dpi=FIGURE["dpi"], metadata={"Software": None})
     import matplotlib.pyplot as plt
     plt.close(fig)
 
 
-def command(bench, corners, out, extra=""):
-    return f"signoff sim {CONFIG} {bench} --corner {corners}{extra} --out {out}"
+def command(bench, corners, out, extra="", config=CONFIG):
+    return f"signoff sim {config} {bench} --corner {corners}{extra} --out {out}"
 
 
 def plot_settle(runs, out):
@@ -365,6 +402,27 @@ def plot_noise(runs, out):
     finish(fig, out / "noise.png", f"{command('noise', 'tt', run)}; {core_words(run)}; {sources()}")
 
 
+def plot_inl(runs, out, crossing):
+    fig, (top, bottom) = figure(2, gridspec_kw={"height_ratios": [3, 2]})
+    words = []
+    for axis, corners, config, kind in ((top, CORNERS, CONFIG, ""), (bottom, (crossing,), CROSSINGS_CONFIG, " crossing")):
+        for corner in corners:
+            run = Path(runs) / f"inl_{corner}"
+            vin, distance, (at, worst) = read_inl_run(bench_folder(run, "inl", corner, config))
+            label = f"{corner}{kind}, {abs(worst):.1f} uV at {at:.2f} V"
+            axis.plot(vin, distance, ".-", color=COLORS.get(corner, "tab:purple"), lw=1, ms=3, label=label)
+            words.append(core_words(run))
+        axis.axhspan(-INL_LIMIT_UV, INL_LIMIT_UV, color="0.88")
+        axis.axhline(0, color="0.5", lw=0.6)
+        axis.set_ylabel("vout - line (uV)")
+        axis.legend(fontsize=7, loc="best")
+    bottom.set_xlabel("vin (V); grey: within the 160 uV limit")
+    top.set_title("vout against the line through its end points, gain 2, 10 mV steps", fontsize=9)
+    caption = (f"{command('inl', 'C', Path(runs) / 'inl_C')}, C = tt, ss_cold, ff_hot;\n"
+               f"{command('inl', crossing, Path(runs) / f'inl_{crossing}', config=CROSSINGS_CONFIG)}; {words[0]}; {sources()}")
+    finish(fig, out / "inl.png", caption)
+
+
 def plot_model(model_run, out):
     time, transistors, model = read_compare(Path(model_run) / "spec" / "model" / "tt" / "settle_compare.csv")
     fig, (top, bottom) = figure(2)
@@ -381,9 +439,10 @@ def plot_model(model_run, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.strip().split("\n")[0])
-    parser.add_argument("--runs", default="build/plots", help="folder of the --out folders settle_C, loop_tt, wake_tt, noise_tt")
+    parser.add_argument("--runs", default="build/plots", help="folder of the --out folders settle_C, loop_tt, wake_tt, noise_tt, inl_C")
     parser.add_argument("--trim", help="a trim run with samples (default RUNS/trim_tt)")
     parser.add_argument("--model", help="a model bench run folder; without it the model plot is not made")
+    parser.add_argument("--inl-crossing", required=True, help="the crossing of RUNS/inl_CROSSING, plotted with the table corners")
     parser.add_argument("--out", default=str(ROOT / "doc/plots"))
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -397,6 +456,7 @@ def main(argv=None):
         plot_offset(trim_run, out)
         plot_drift(trim_run, out)
         plot_noise(args.runs, out)
+        plot_inl(args.runs, out, args.inl_crossing)
         if args.model:
             plot_model(Path(args.model), out)
     except PlotError as error:

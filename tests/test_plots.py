@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -41,6 +42,16 @@ def loop_record(path):
     gain = np.where(decades < 0, 40.0, 40 - 20 * decades)
     phase = np.where(decades < 0, -90.0, -90 - 15 * decades)
     return wrdata(path, ["frequency", "tdb", "tph"], [frequency, gain, phase])
+
+
+def inl_record(folder, bow_uv=80.0, printed=None):
+    """A parabola through both end points with its top at vin 0.45 V: bow_uv there, 0.75 bow_uv at 0.35 and 0.55 V."""
+    vin = np.round(np.linspace(0.25, 0.65, 41), 4)
+    distance = bow_uv * (1 - ((vin - 0.45) / 0.2) ** 2)
+    distance[[0, -1]] = 0
+    path = wrdata(Path(folder) / "inl_distance.dat", ["vin", "distance_uv"], [vin, distance])
+    (Path(folder) / "run.log").write_text(f"gain = 2.00007\ninl_uv = {abs(bow_uv) if printed is None else printed:g}\n")
+    return path
 
 
 # settle
@@ -104,6 +115,64 @@ def test_loop_missing_and_garbled(tmp_path):
     path.write_text(" frequency tdb tph\n 1 -1 0\n 2 -2 0\n 3 -3 -10\n")
     with pytest.raises(plots.PlotError, match="never falls through 0 dB"):
         plots.crossover(*plots.read_loop(path))
+
+
+# linearity
+def test_inl_known(tmp_path):
+    vin, distance = plots.read_inl(inl_record(tmp_path))
+    assert len(vin) == 41 and vin[0] == 0.25 and vin[-1] == 0.65
+    assert distance[10] == pytest.approx(60.0)
+    at, worst = plots.inl_worst(vin, distance)
+    assert (at, worst) == (pytest.approx(0.45), pytest.approx(80.0))
+    _, _, (at, worst) = plots.read_inl_run(tmp_path)
+    assert (at, worst) == (pytest.approx(0.45), pytest.approx(80.0))
+
+
+def test_inl_worst_sign_and_order():
+    vin = np.array([0.25, 0.35, 0.45, 0.55, 0.65])
+    assert plots.inl_worst(vin, np.array([0, 50.0, 0, -80.0, 0])) == (0.55, -80.0)
+    assert plots.inl_worst(vin, np.array([0, -80.0, 0, 50.0, 0])) == (0.35, -80.0)
+    assert plots.inl_worst(vin, np.array([0, 80.0, 0, -50.0, 0])) == (0.35, 80.0)
+
+
+def test_inl_missing_and_garbled(tmp_path):
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.read_inl(tmp_path / "inl_distance.dat")
+    path = inl_record(tmp_path)
+    text = path.read_text()
+    path.write_text(text.replace("distance_uv", "distance"))
+    with pytest.raises(plots.PlotError, match="column distance_uv missing"):
+        plots.read_inl(path)
+    lines = text.splitlines()
+    path.write_text("\n".join(lines[:20] + [lines[20].replace("e", "x", 1)] + lines[21:]) + "\n")
+    with pytest.raises(plots.PlotError, match="inl_distance.dat"):
+        plots.read_inl(path)
+    path.write_text("\n".join(lines[:-5]) + "\n")
+    with pytest.raises(plots.PlotError, match="not over the input range"):
+        plots.read_inl(path)
+
+    # vout in place of its distance, or vin in mV
+    vin = np.linspace(0.25, 0.65, 41)
+    wrdata(path, ["vin", "distance_uv"], [vin, 2 * vin])
+    with pytest.raises(plots.PlotError, match="end points"):
+        plots.read_inl(path)
+    wrdata(path, ["vin", "distance_uv"], [vin * 1e3, np.zeros(41)])
+    with pytest.raises(plots.PlotError, match="not over the input range"):
+        plots.read_inl(path)
+
+
+def test_inl_log_must_agree(tmp_path):
+    inl_record(tmp_path, bow_uv=-80.0)
+    assert plots.read_inl_run(tmp_path)[2][1] == pytest.approx(-80.0)
+    inl_record(tmp_path, printed=40)
+    with pytest.raises(plots.PlotError, match="inl_uv = 40"):
+        plots.read_inl_run(tmp_path)
+    (tmp_path / "run.log").write_text("gain = 2\n")
+    with pytest.raises(plots.PlotError, match="no inl_uv line"):
+        plots.read_inl_run(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(plots.PlotError, match="run.log: no such file"):
+        plots.read_inl_run(tmp_path)
 
 
 # trim
@@ -177,15 +246,49 @@ def test_every_plot_written(tmp_path):
     model = runs / "model_tt/spec/model/tt"
     model.mkdir(parents=True)
     shutil.copy(CASES / "settle_compare.csv", model)
+    for corner, bow in (("tt", 80), ("ss_cold", 15), ("ff_hot", 450), ("fs_hot_low", 4600)):
+        inl_record(runs / f"inl_{corner}/spec/inl/{corner}", bow_uv=bow)
 
     out = tmp_path / "plots"
-    assert plots.main(["--runs", str(runs), "--out", str(out), "--model", str(runs / "model_tt")]) == 0
-    for name in ("settle", "loop", "wake", "offset_trim", "drift", "noise", "model"):
+    argv = ["--runs", str(runs), "--out", str(out), "--model", str(runs / "model_tt"), "--inl-crossing", "fs_hot_low"]
+    assert plots.main(argv) == 0
+    for name in ("settle", "loop", "wake", "offset_trim", "drift", "noise", "inl", "model"):
         path = out / f"{name}.png"
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert path.stat().st_size < 60_000
 
 
 def test_missing_run_fails(tmp_path, capsys):
-    assert plots.main(["--runs", str(tmp_path), "--out", str(tmp_path / "plots")]) == 1
+    assert plots.main(["--runs", str(tmp_path), "--out", str(tmp_path / "plots"), "--inl-crossing", "fs_hot_low"]) == 1
     assert "settle_tt" in capsys.readouterr().err
+
+
+def test_missing_crossing_run_fails(tmp_path, capsys):
+    for corner in plots.CORNERS:
+        inl_record(tmp_path / f"inl_{corner}/spec/inl/{corner}")
+    with pytest.raises(plots.PlotError, match=r"signoff sim signoff/romad_crossings.toml inl --corner fs_hot_low"):
+        plots.plot_inl(tmp_path, tmp_path, "fs_hot_low")
+    assert not (tmp_path / "inl.png").exists()
+
+
+# sources named in the captions
+def test_sources_skip_document_commits(tmp_path):
+    def git(*words):
+        return subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@localhost", *words], cwd=tmp_path,
+                              capture_output=True, text=True, check=True).stdout.strip()
+
+    git("init", "-q")
+    assert plots.sources(tmp_path) == "sources unknown"
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/romad_core.spice").write_text("* core\n")
+    git("add", "-A")
+    git("commit", "-qm", "cells")
+    circuit = git("rev-parse", "--short", "HEAD")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc/datasheet.rst").write_text("Romad\n")
+    git("add", "-A")
+    git("commit", "-qm", "docs")
+    assert git("rev-parse", "--short", "HEAD") != circuit
+    assert plots.sources(tmp_path) == f"sources {circuit}"
+    (tmp_path / "cells/romad_core.spice").write_text("* core, changed\n")
+    assert plots.sources(tmp_path) == f"sources {circuit} dirty"
