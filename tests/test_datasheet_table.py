@@ -37,7 +37,8 @@ def table(path):
 
 def records(path):
     """Each line of a generated list-table as {column: cell}, in order."""
-    blocks = [[cell.strip() for cell in re.split(r"\n\s+-", " " + block)] for block in path.read_text().split("   * - ")[1:]]
+    text = path.read_text().split("\n\nNot judged")[0]
+    blocks = [[cell.strip() for cell in re.split(r"\n\s+-", " " + block)] for block in text.split("   * - ")[1:]]
     header = blocks[0]
     return [dict(zip(header, cells)) for cells in blocks[1:]]
 
@@ -161,6 +162,7 @@ def test_linearity_table(tmp_path, order):
     lines = records(tmp_path / "linearity.rst")
     assert [line["row"] for line in lines] == ["inl", "pair_headroom (small)", "pair_headroom (small_core)", "tail_headroom"]
     inl, pair, pair_core, tail = lines
+    assert tail["run"] == f"{CONFIG}, core, tt ss_cold ff_hot"
     assert (inl["tt"], inl["ss_cold"], inl["ff_hot"]) == ("79.6", "14.6", "446.9")
     assert inl["worst crossing"] == "4578 (fs_hot_low)"
     assert inl["status"] == "missed at ff_hot, and at crossing fs_hot_low, pending"
