@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test check signoff sim layout model picture mismatch accuracy distortion datasheet plots clean
+.PHONY: all run test check signoff sim layout model picture mismatch draws ramp accuracy distortion datasheet plots clean
 
 all: check
 
@@ -56,6 +56,21 @@ check: test layout model signoff
 # runs outside CI, recorded in Runs outside CI (doc/)
 mismatch: layout model
 	$(SIGNOFF) sim signoff/romad.toml trim --corner tt --samples 300
+
+# two further draws of the 30 samples that CI trims, with seeds other than CI's
+DRAW_SEEDS := 2 3
+draws: layout model
+	for seed in $(DRAW_SEEDS); do \
+		$(SIGNOFF) sim signoff/romad.toml trim --corner tt --samples 30 --seed $$seed --out build/draws/seed$$seed | head -1; \
+	done
+
+# the linearity bench's settled levels against a slow input ramp, at the crossing where the transfer bowed most
+RAMP_CORNER := fs_hot_low
+ramp: layout model
+	mkdir -p build/ramp
+	printf '%s\n' 'include = "signoff/romad_crossings.toml"' '' '[[bench]]' 'name = "inl_ramp"' \
+		'deck = "benches/inl_ramp.sp"' > build/ramp/romad_ramp.toml
+	$(SIGNOFF) sim build/ramp/romad_ramp.toml inl inl_ramp --corner $(RAMP_CORNER) -j 2 --out build/ramp/$(RAMP_CORNER) | head -2
 
 # The settling decks again at reltol 1e-6, to show that their figures do not hang on the tolerance.
 ACCURACY_BENCHES := settle function wake

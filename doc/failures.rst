@@ -249,3 +249,66 @@ cancels most of it. The bench now holds inp
 at mid-scale and moves the output with a DC source between the divider and inn, so the sweep
 shows the gain alone (76.3, 76.6 and 76.4 dB at 0.5, 0.9 and 1.3 V out, tt), and what the
 closed-loop sweep holds beyond it is kept as the offset against input level.
+
+DC sweep of the transfer falls onto the dead bias
+-------------------------------------------------
+
+The linearity bench was first a DC sweep of vin, with its first point found by a transient from
+zero (ngspice's optran) so that the bias could not start at its zero-current solution. Under the
+signoff start-up file the sweep lost convergence at its third point, fell back on gmin and source
+stepping and landed on the dead bias (vout 0 V from vin 0.27 V on, tt). Forcing the transient at
+every point took 90 s a corner and moved the result with the transient's length (79.3 and 79.5 uV
+at tt). The bench now holds 41 levels in one transient after a pd release, 1 us each, and reads
+each over the last 100 ns of its hold: 79.6 uV at tt against 79.5 uV from the DC sweep when it
+converges, and the same to 0.01 uV with 2 us holds.
+
+Balance of the first stage
+--------------------------
+
+The mirror's diode side x sat 95 to 145 mV above o1 at every corner and crossing (core bench,
+extracted core, commit 7a411f2): the mirror ran at five times M5's current density and carried
+37 mV on its degeneration. At fs, 1.62 V, 85 C that left the inn device 0.198 V of V_SD at vin
+0.25 V, and vout bowed 4578 uV from its end-point line there (447 uV at ff_hot, inl bench). Each
+attempt below was run in a copy of the cells on the schematic with the core, loop, noise, settle
+and inl benches at tt, ss_cold, ff_hot, fs, 1.62 V, 85 C and ss, 1.62 V, 85 C with low passives,
+and judged first by the DC gain at fs, 1.62 V, 85 C (68.9 dB on the schematic before).
+
+1. The mirror at lower density with little degeneration, L = 3 um (W = 60 to 80 um a device, 0.5
+   to 1 kohm). x came within -8 to 10 mV of o1 at tt and ff_hot and the bow at fs, 1.62 V, 85 C fell
+   to 18 to 91 uV. But without its degeneration the mirror's output resistance fell, and the DC gain
+   there with it, to 67.3 to 67.4 dB, and the gate capacitance at x took the phase margin at ss,
+   1.62 V, 85 C, low passives to 53.7 to 56.0 deg. Stage 2 scaled by 22/18 (M5, M6 and six Rz
+   units) gave back 1 deg and 0.3 dB, and the noise at tt rose to 231 uV, the mirror's share from
+   104 to 140 uV. Taken back.
+2. The 5 kohm degeneration kept, for the noise, and the density lowered further. At L = 3 um the
+   mirror needs W = 172 um for balance: 8 and 14 mV at tt and ff_hot, 68.8 dB, but 46.7 deg and
+   218 uV of noise at tt, the loop now peaking. Shorter mirrors with a pair at W/L = 12.5 (same L,
+   smaller area), whose lower capacitance gives phase back: W = 86 to 100 um at L = 1.5 um gave
+   58 to 62 deg and 193 to 198 uV but 67.0 dB, and W = 99 um at L = 1 um held x within 19 to 23 mV
+   at every corner with 59 to 64 deg and 191 to 194 uV, but 66.1 to 66.5 dB. A pair at L = 4 um
+   for less drain conductance cost 5 to 10 deg. Taken back for the gain.
+3. Attempt 2's mirror at L = 1.5 um, with M5, M1, M2 and the o1 precharge replica moved together
+   to L = 1.5 um at their density. That halves gds5 and lowers o1 by about 15 mV, for 1.5 dB at the
+   crossing, and costs 4.5 deg and about 15 uV of noise (M5 and the bias). Cc went from 2 to
+   2.4 pF, which gives the phase and the noise back and costs settling. With the mirror at
+   W = 180 um (a sixth of M5's density) x is 6 to 14 mV above o1 at every corner and crossing, the
+   bow is at most 38 uV, the gain at the crossing 68.3 dB, the phase margin at least 57.7 deg and
+   the noise 194.8 uV at tt (schematic). Settling went from 211 to 292 ns to 285 to 339 ns, the
+   wake from at most 1290 to at most 1446 ns (sf, 1.62 V, 85 C), and the park from at most 59 to
+   72 ns. This attempt is kept; the trim units went from L = 11 to 12 um with gm1, which fell by
+   10%, so that the step stays 0.36 mV.
+
+The well replica in romad_pd had been matched to the old pair's well, and with the smaller pair
+the rejection at 1 MHz fell to 31 to 38 dB (psrr bench, schematic). Its two capacitors were swept
+from 15 to 26.8 um a side: 21 um (0.88 pF) gives 55.8, 46.7 and 61.2 dB at tt, ss_cold and ff_hot
+and 45.6 dB at fs, 1.62 V, 85 C on the schematic.
+
+Output noise, fourth attempt
+----------------------------
+
+On the balanced core the noise was 194.0, 157.0 and 233.7 uV at tt, ss_cold and ff_hot
+(schematic). The tail went from 30 to 40 uA with Cc from 2.4 to 3.0 pF and the mirror widened to
+W = 240 um for the same balance: 68.5 dB at fs, 1.62 V, 85 C, 180.8 uV at tt but 218.4 uV at
+ff_hot, with the settling at ss_cold at 382 ns against the 400 ns limit and 10 uA more supply.
+With Cc at 2.85 pF the settling was 364 ns and the noise 232.1 uV at ff_hot. Taken back, and the
+row stays missed at ff_hot only.
