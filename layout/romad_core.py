@@ -155,8 +155,7 @@ def resistor(xc, yc):
 # NMOS group: mirror, degeneration resistors, trim switches
 
 NX, NY = 0.0, 0.0
-NW, NH = 44.86, 25.31
-ring(NX, NY, NX + NW, NY + NH, "p")
+NW = 46.36
 
 # resistors, top to bottom: dummy, Rxa, Roa, Rob, Rxb, dummy
 # common centroid, outer pair on x and inner pair on o1, dummies to even the etch at the ends
@@ -173,41 +172,66 @@ for end in (0, 5):
     via1(vss_head, res_y[end])
     line(res_y[end], [vss_head, signal_head])
 
-# mirror row: dummy, Xa, Oa, Ob, Xb, dummy
+# mirror rows: dummy, Xa, Oa, Ob, Xb, dummy, twice, gate bars facing each other across a tap strip
 # X O O X puts both pairs on one centroid; dummies keep the edge fingers matched
-MY = NY + 13.5
-mirror = {}
-x = NX + 3.07
-for name in ["dummy", "xa", "oa", "ob", "xb", "dummy"]:
-    nf = 1 if name == "dummy" else 2
-    columns, gates = transistor(x, MY, 10, 3, nf)
-    bar = gate_bar(gates[0] - 1.5, gates[-1] + 1.5, MY + 10, 1)
-    mirror.setdefault(name, []).append((columns, gates, bar))
-    x += nf * 3 + (nf + 1) * 0.42 + 0.4
-rect("nsdm", NX + 2.945, MY - 0.125, x - 0.275, MY + 10.125)
-rect("lvtn", NX + 2.89, MY - 0.18, x - 0.22, MY + 10.18)
+MIRROR_W, MIRROR_L, MIRROR_NF = 22.5, 1.5, 4
+MY = NY + 14.0
+MIRROR_GAP = 1.85
+MIRROR_ROWS = [(MY, 1), (MY + MIRROR_W + MIRROR_GAP, -1)]
+M_GATE = MY + MIRROR_W + MIRROR_GAP / 2
+NH = MIRROR_ROWS[-1][0] + MIRROR_W + 1.01
+ring(NX, NY, NX + NW, NY + NH, "p")
 
-# mirror dummies to vss
-for (columns, gates, bar), ring_x in zip(mirror["dummy"], (NX + 0.38, NX + NW - 0.38)):
-    rect("met1", columns[0] - 0.16, MY + 0.04, columns[-1] + 0.16, bar + 0.115)
-    rect("met1", ring_x, MY + 4.8, columns[0 if ring_x < columns[0] else -1], MY + 5.2)
-
-# mirror wiring: sources to their resistors, drains and gates to x and o1
-M_SOURCE, M_O1, M_X, M_GATE = MY + 2.0, MY + 5.0, MY + 8.0, MY + 10.95
+# tap strips under and between the rows: the ring alone leaves n-diff more than 15 um from a p-tap (LU.2)
+for tap_y in (MY - 0.795, M_GATE):
+    tap_bar(NX + 0.41, tap_y - 0.205, NX + NW - 0.41, tap_y + 0.205, "p")
+    rect("li", NX + 0.08, tap_y - 0.125, NX + NW - 0.08, tap_y + 0.125)
+    rect("met1", NX + 0.03, tap_y - 0.175, NX + NW - 0.03, tap_y + 0.175)
+rect("psdm", RES_X - 12.79, res_y[-1] + 0.815, RES_X + 12.79, MY - 0.995)
 X_RISER, O1_RISER = 39.20, 32.36
-for name, y_res in zip(["xa", "oa", "ob", "xb"], [res_y[4], res_y[3], res_y[2], res_y[1]]):
-    (columns, gates, bar), = mirror[name]
-    via1(columns[0], M_SOURCE)
-    via1(columns[2], M_SOURCE)
-    line(M_SOURCE, [columns[0], columns[2]])
-    via1(columns[1], M_X if name[0] == "x" else M_O1)
-    drop(columns[1], bar, M_GATE)
-    riser(columns[0], y_res, M_SOURCE)
-    via1(signal_head, y_res)
-    line(y_res, [columns[0], signal_head])
-line(M_X, [mirror["xa"][0][0][1], X_RISER])
-line(M_O1, [mirror["oa"][0][0][1], O1_RISER])
+mirror_tracks = []
+for y, side in MIRROR_ROWS:
+    edge = y + MIRROR_W if side > 0 else y
+    tracks = {"source": 2.0, "o1": 5.0, "x": 8.0}
+    tracks = {net: y + offset if side > 0 else y + MIRROR_W - offset for net, offset in tracks.items()}
+    mirror = {}
+    x = NX + 1.6
+    for name in ["dummy", "xa", "oa", "ob", "xb", "dummy"]:
+        nf = 1 if name == "dummy" else MIRROR_NF
+        columns, gates = transistor(x, y, MIRROR_W, MIRROR_L, nf)
+        bar = gate_bar(gates[0] - MIRROR_L / 2, gates[-1] + MIRROR_L / 2, edge, side)
+        mirror.setdefault(name, []).append((columns, gates, bar))
+        x += nf * MIRROR_L + (nf + 1) * 0.42 + 0.4
+    rect("nsdm", NX + 1.475, y - 0.125, x - 0.275, y + MIRROR_W + 0.125)
+    rect("lvtn", NX + 1.42, y - 0.18, x - 0.22, y + MIRROR_W + 0.18)
+
+    # dummies to vss
+    for (columns, gates, bar), ring_x in zip(mirror["dummy"], (NX + 0.38, NX + NW - 0.38)):
+        rect("met1", columns[0] - 0.16, y + MIRROR_W - 0.04 if side < 0 else y + 0.04, columns[-1] + 0.16, bar + side * 0.115)
+        rect("met1", ring_x, tracks["o1"] - 0.2, columns[0 if ring_x < columns[0] else -1], tracks["o1"] + 0.2)
+
+    # sources to their own track, drains to x and o1, gates to the middle
+    for name in ["xa", "oa", "ob", "xb"]:
+        (columns, gates, bar), = mirror[name]
+        for column in columns[::2]:
+            via1(column, tracks["source"])
+        line(tracks["source"], [columns[0], columns[-1]])
+        for column in columns[1::2]:
+            via1(column, tracks["x" if name[0] == "x" else "o1"])
+        via1(columns[1], bar)
+        rect("met2", columns[1] - 0.16, bar, columns[1] + 0.16, M_GATE)
+    line(tracks["x"], [mirror["xa"][0][0][1], X_RISER])
+    line(tracks["o1"], [mirror["oa"][0][0][1], O1_RISER])
+    mirror_tracks.append(tracks)
 line(M_GATE, [mirror["xa"][0][0][1], X_RISER], 0.4)
+
+# each device's two source tracks down to its resistor, on the first column, which both rows share
+for name, y_res in zip(["xa", "oa", "ob", "xb"], [res_y[4], res_y[3], res_y[2], res_y[1]]):
+    column = mirror[name][0][0][0]
+    riser(column, y_res, mirror_tracks[1]["source"])
+    via2(column, mirror_tracks[0]["source"])
+    via1(signal_head, y_res)
+    line(y_res, [column, signal_head])
 
 # trim switches and the trim5 inverter's NMOS
 # gate tracks below the switches, source/drain tracks above
@@ -236,25 +260,27 @@ taps["vss"].append(NX + NW - 0.205)
 # PMOS group: tail and input pair
 
 PX, PY = 0.0, NH + 0.6
-PW, PH = 44.86, 31.83
+PAIR_W = 9.375
+PW, PH = NW, PAIR_W * 2 + 6.83
 ring(PX, PY, PX + PW, PY + PH, "n")
-ROW2, ROW1 = PY + 2.51, PY + 16.22
-tap_bar(PX + 0.41, PY + 15.41, PX + PW - 0.41, PY + 15.82, "n")
-rect("li", PX + 0.08, PY + 15.49, PX + PW - 0.08, PY + 15.74)
-rect("met1", PX + 0.03, PY + 15.44, PX + PW - 0.03, PY + 15.79)
-MIDDLE = PY + 15.615
+ROW2, ROW1 = PY + 2.51, PY + PAIR_W + 3.72
+tap_bar(PX + 0.41, ROW1 - 0.81, PX + PW - 0.41, ROW1 - 0.4, "n")
+rect("li", PX + 0.08, ROW1 - 0.73, PX + PW - 0.08, ROW1 - 0.48)
+rect("met1", PX + 0.03, ROW1 - 0.78, PX + PW - 0.03, ROW1 - 0.43)
+MIDDLE = ROW1 - 0.605
 
 # input pair rows: ABBA over BAAB, A on inp (drain o1) and B on inn (drain x)
 # cross-coupled quad cancels linear gradients in both directions; dummies at both row ends
 ROWS = [(ROW1, "ABBA", 1), (ROW2, "BAAB", -1)]
 row_tracks, tail_bars = [], []
-PAIR_X, DUMMY_LEFT, DUMMY_RIGHT = PX + 11.63, PX + 7.39, PX + 39.81
-INP_RISER, INN_RISER, CS_RISER = 18.68, 25.52, 6.64
+PAIR_X, DUMMY_LEFT, DUMMY_RIGHT = PX + 13.13, PX + 8.89, PX + 41.31
+INP_RISER, INN_RISER, CS_RISER = 20.18, 27.02, 8.1
 for y, order, side in ROWS:
-    edge = y + 12.5 if side > 0 else y
-    tracks = {"o1": y + 2.5, "cs": y + 6.25, "x": y + 10.0} if side > 0 else {"x": y + 2.5, "cs": y + 6.25, "o1": y + 10.0}
+    edge = y + PAIR_W if side > 0 else y
+    tracks = {"o1": 0.2, "cs": 0.5, "x": 0.8} if side > 0 else {"x": 0.2, "cs": 0.5, "o1": 0.8}
+    tracks = {net: round(y + share * PAIR_W, 2) for net, share in tracks.items()}
     gate_tracks = {"inn": edge + side * 0.95, "inp": edge + side * 1.55}
-    columns, gates = transistor(PAIR_X, y, 12.5, 3, 8)
+    columns, gates = transistor(PAIR_X, y, PAIR_W, 3, 8)
     for slot, kind in enumerate(order):
         bar = gate_bar(gates[2 * slot] - 1.5, gates[2 * slot + 1] + 1.5, edge, side)
         drop(columns[2 * slot + 1], bar, gate_tracks["inp" if kind == "A" else "inn"])
@@ -268,28 +294,28 @@ for y, order, side in ROWS:
 
     # dummies: gate, source and drain on vdd, legs down to the middle tap strip
     for dummy_x in (DUMMY_LEFT, DUMMY_RIGHT):
-        dummy_columns, dummy_gates = transistor(dummy_x, y, 12.5, 3, 1)
+        dummy_columns, dummy_gates = transistor(dummy_x, y, PAIR_W, 3, 1)
         bar = gate_bar(dummy_gates[0] - 1.5, dummy_gates[0] + 1.5, edge, side)
         rect("met1", dummy_columns[0] - 0.16, bar - 0.115, dummy_columns[1] + 0.16, bar + 0.115)
         for column in dummy_columns:
             rect("met1", column - 0.16, bar, column + 0.16, MIDDLE)
 
-    # tail half: 3 x W=10 beside each row, drains on cs, sources on vdd
-    tail_y = y + 2.5 if side > 0 else y
-    tail_columns, tail_gates = transistor(PX + 1.21, tail_y, 10, 1, 3)
+    # tail half: 4 x W=7.5 beside each row, drains on cs, sources on vdd
+    tail_y = edge - 7.5 if side > 0 else y
+    tail_columns, tail_gates = transistor(PX + 1.21, tail_y, 7.5, 1, 4)
     tail_bar = gate_bar(tail_gates[0] - 0.5, tail_gates[-1] + 0.5, edge, side)
     for column in tail_columns[::2]:
         via1(column, tracks["cs"])
     for column in tail_columns[1::2]:
-        rect("met1", column - 0.16, tail_y + 5, column + 0.16, MIDDLE)
+        rect("met1", column - 0.16, tail_y + 3.75, column + 0.16, MIDDLE)
     line(tracks["cs"], [tail_columns[0], columns[-1]], 0.4)
-    rect("psdm", PX + 1.085, y - 0.125, DUMMY_RIGHT + 3.965, y + 12.625)
-    rect("lvtn", DUMMY_LEFT - 0.3, y - 0.18, DUMMY_RIGHT + 4.14, y + 12.68)
+    rect("psdm", PX + 1.085, y - 0.125, DUMMY_RIGHT + 3.965, y + PAIR_W + 0.125)
+    rect("lvtn", DUMMY_LEFT - 0.3, y - 0.18, DUMMY_RIGHT + 4.14, y + PAIR_W + 0.18)
     row_tracks.append(tracks | gate_tracks)
     tail_bars.append((tail_gates, tail_bar))
 
 # joins between the rows, and the tail's gates to the vbp track
-VBP_TRACK = ROW1 + 12.5 + 2.15
+VBP_TRACK = ROW1 + PAIR_W + 2.15
 (upper_gates, upper_bar), (lower_gates, lower_bar) = tail_bars
 drop(upper_gates[0] + 0.55, upper_bar, VBP_TRACK)
 via1(lower_gates[1], lower_bar)
@@ -299,7 +325,8 @@ for net, riser_x in (("cs", CS_RISER), ("inp", INP_RISER), ("inn", INN_RISER)):
 for net, riser_x in (("o1", O1_RISER), ("x", X_RISER)):
     riser(riser_x, sd_y[net], row_tracks[0][net])
     via2(riser_x, row_tracks[1][net])
-    via2(riser_x, M_X if net == "x" else M_O1)
+    for tracks in mirror_tracks:
+        via2(riser_x, tracks[net])
 via2(X_RISER, M_GATE)
 
 # Trim DAC: one character per unit site, bottom row last; d is a dummy unit with every terminal on vdd
@@ -313,7 +340,7 @@ TRIM_MAP = [
 ]
 UNIT_NET = {"0": "b0", "1": "b1", "2": "b2", "3": "b3", "4": "b4"}
 TX, TY = NX + NW + 5.0, NY
-PITCH, UNIT_W, UNIT_L, SDH, CHANNEL = 1.69, 0.86, 11.0, 0.42, 2.0
+PITCH, UNIT_W, UNIT_L, SDH, CHANNEL = 1.69, 0.86, 12.0, 0.42, 2.0
 BIT_SPINE = {net: TX - 0.6 - 0.7 * i for i, net in enumerate(sorted(set(UNIT_NET.values())))}
 VBP_SPINE = min(BIT_SPINE.values()) - 0.7
 rows = TRIM_MAP[::-1]
@@ -424,7 +451,7 @@ taps["gtrim5"].append(gates_inv[0])
 
 # Wiring between the groups
 
-TOP = array_top + 1.41
+TOP = max(array_top + 1.41, PY + PH)
 line(VBP_TRACK, [upper_gates[0] + 0.55, lower_gates[1], VBP_SPINE], 0.4)
 via2(VBP_SPINE, VBP_TRACK)
 rect("met3", VBP_SPINE - 0.2, min(vbp_lines), VBP_SPINE + 0.2, TOP)
@@ -447,7 +474,7 @@ for net in SD_TRACKS:
     line(sd_y[net], taps[net])
 for net in GATE_TRACKS:
     line(gate_y[net], taps["g" + net])
-rect("met1", PX + PW - 0.38, PY + PH - 0.38, TX + 0.38, PY + PH - 0.03)
+rect("met1", PX + PW - 0.38, PY + 0.03, TX + 0.38, PY + 0.38)
 
 # Ports and probed nets
 
