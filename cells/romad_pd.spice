@@ -13,12 +13,12 @@ XIn2 pdi pdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 XIp2 pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * release timer
-* XTsrc is a tenth of the bias unit (about 1 uA at tt). 288 fF holds the release until the bias
-* is within about 6% of its final current at ss, 1.62 V, 85 C with low resistors, where it settles
-* slowest; with 242 fF vbp was still 20 mV off at the release there. XTrst empties the capacitor
-* within a few ns of pd rising.
+* XTsrc is a tenth of the bias unit (about 1 uA at tt). 348 fF holds the release until the bias
+* is within a few percent of its final current at ss, 1.62 V, 85 C with low resistors, where it
+* settles slowest; with 288 fF vbp was still 21 mV off at the release there once M1 and M2 went to
+* L = 1.5. XTrst empties the capacitor within a few ns of pd rising.
 XTsrc timer vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTcap timer vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+XTcap timer vss sky130_fd_pr__cap_mim_m3_1 W=13.2 L=13.2
 XTrst timer pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Schmitt inverter
