@@ -16,7 +16,7 @@ extracted from that drawing. The other four blocks are schematic.
 .. image:: romad_core.png
    :width: 320
 
-The drawn romad_core, 74 by 70.5 um, rendered from its GDS by ``make picture``.
+The drawn romad_core, 75.7 by 88.4 um, rendered from its GDS by ``make picture``.
 
 Pins
 ----
@@ -94,7 +94,7 @@ Electrical characteristics
 --------------------------
 
 The table is generated from the values that ``make check`` leaves (``signoff run`` on the three
-configurations), here the ``make check`` run of the sources at commit 964b008. Each row is defined
+configurations), here the CI run (``make check`` in a fresh clone) of the sources at commit f136807. Each row is defined
 by its ``about`` text in signoff/romad.limits.toml, signoff/romad.toml and signoff/romad_core.toml.
 
 Min and max are taken over tt, ss_cold and ff_hot, or over the mismatch samples where a row has
@@ -106,13 +106,13 @@ configuration, the bench and the corners.
 
 .. include:: datasheet_rows.rst
 
-Two rows are not met. The noise row, a project row, misses at ff_hot after three recorded attempts
-(Design failures, Output noise over its budget), and the stretch row for the trimmed offset drift
-misses after three recorded attempts (Design failures, Trimmed drift). Both stand in
-signoff/pending. The PSRR stretch row, taken at the worst of vin 0.25, 0.45 and 0.65 V, is met at
-the three corners and at eight of the nine crossings since the well replica was added to romad_pd
-(Design failures, PSRR at 1 MHz). At fs, 1.62 V, 85 C with vin 0.25 V it reads 37.5 dB, and that
-crossing stands in signoff/pending too.
+Two rows are not met. The noise row, a project row, misses at ff_hot after four recorded attempts
+(Design failures, Output noise over its budget and Output noise, fourth attempt), and the stretch
+row for the trimmed offset drift misses after four recorded attempts (Design failures, Trimmed
+drift). Both stand in signoff/pending, with the stretch row that prints the noise at the
+crossings. The PSRR stretch row, taken at the worst of vin 0.25, 0.45 and 0.65 V, is met at the
+three corners and at every crossing since the first stage was balanced and the well replica
+matched to the new pair's well (42.4 dB at worst, sf, 1.98 V, -40 C).
 
 Crossings
 ---------
@@ -156,13 +156,13 @@ vout minus its end-point line against vin at tt, ss_cold and ff_hot (upper panel
 fs_hot_low crossing (lower panel), with the limit shaded. The runs are ``signoff sim
 signoff/romad.toml inl --corner C -j 1 --out build/plots/inl_C`` for C = tt, ss_cold and ff_hot and
 ``signoff sim signoff/romad_crossings.toml inl --corner fs_hot_low -j 1 --out
-build/plots/inl_fs_hot_low`` (``make plots``), on the sources of commit 877b83f with romad_core
-extracted. Of the crossings, fs_hot_low has the worst inl in signoff/pending, and it is the one
-that ``make plots`` runs.
+build/plots/inl_fs_hot_low`` (``make plots``), on the sources of commit f136807 with romad_core
+extracted. fs_hot_low is the crossing where the transfer bowed most before the first stage was
+balanced, and it is still the worst crossing (83.3 uV).
 
-This is the circuit before the first stage is balanced. The inl row misses at ff_hot and at four
-crossings, and pair_headroom misses at fs_hot_low and ff_hot_low, all of them in signoff/pending.
-The table and the plot will be made again after the redesign.
+The first stage is balanced (x within 9 to 30 mV of o1 at every corner and crossing), so both
+pair devices keep their V_SD over the input range. Before the balance the same bench gave 447 uV
+at ff_hot and 4578 uV at fs_hot_low (Runs outside CI, Balance of the first stage).
 
 Wake sequence
 -------------
@@ -173,7 +173,7 @@ vss and o1 at the gate voltage of M5 until the release timer fires. The clamps t
 together, and vout rises once to its final value. The converter must not sample before 2 us after
 pd falls.
 
-The times below are from the wake bench of the same ``make check`` run (sources of commit 964b008),
+The times below are from the wake bench of the same CI run (sources of commit f136807),
 with the bias current taken from the voltage on Rs.
 
 .. list-table::
@@ -184,21 +184,21 @@ with the bias current taken from the voltage on Rs.
      - ss_cold (ns)
      - ff_hot (ns)
    * - bias within 5% of its final current
-     - 545
-     - 770
-     - 448
+     - 636
+     - 893
+     - 488
    * - release of the clamps on x, o1 and vout
-     - 598
-     - 876
-     - 430
+     - 711
+     - 1031
+     - 511
    * - vout within 160 uV of final, vin 0.25 V
-     - 845
-     - 1161
-     - 661
+     - 1058
+     - 1430
+     - 856
    * - vout within 160 uV of final, vin 0.65 V
-     - 931
-     - 1284
-     - 698
+     - 1144
+     - 1576
+     - 910
    * - converter may sample
      - 2000
      - 2000
@@ -296,9 +296,10 @@ ngspice with OpenVAF. Its parameters are fitted at each corner from block runs o
 the model bench (``python3 -m romad_model``), which writes them as a subcircuit card romad_fit
 into its run folder. The README lists the parameters and where each comes from.
 
-A 10 kHz sine over the whole output range at gain 2 into 4 pF gives the following
-(``make distortion``, sources of commit 964b008, Runs outside CI). The model runs 16 periods, the
-transistors 4 as its check.
+A 10 kHz sine over the whole output range at gain 2 into 4 pF gives the following. The model's
+figures at the three corners are from the CI run, the transistor check at tt and fs_hot_low from
+``make distortion`` (Runs outside CI), both on the sources of commit f136807. The model runs 16
+periods, the transistors 4 as its check.
 
 .. list-table::
    :header-rows: 1
@@ -307,19 +308,23 @@ transistors 4 as its check.
      - tt
      - ss_cold
      - ff_hot
+     - fs_hot_low
    * - THD, model (dB)
-     - -80.3
-     - -87.4
-     - -65.9
+     - -90.0
+     - -85.1
+     - -91.7
+     - -79.7
    * - THD, transistors (dB)
-     - -80.3
-     - -91.4
-     - -65.5
+     - -93.2
+     -
+     -
+     - -79.8
    * - SFDR, transistors (dB)
-     - 80.5
-     - 91.6
-     - 66.0
+     - 93.3
+     -
+     -
+     - 80.0
 
-The second harmonic dominates, and it comes mostly from the offset's dependence on the input
-level, so a converter that needs more than about 65 dB of SFDR at the hot corner should keep its
-input range narrower there or correct the bow digitally.
+The second harmonic dominates. It comes from what is left of the offset's dependence on the input
+level, at most 83 uV of bow at fs_hot_low, so the driver holds better than 12-bit distortion
+(-74 dB) at every corner and at that crossing.

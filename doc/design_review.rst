@@ -302,3 +302,92 @@ within one step of its value before the replica), the floating source node s dur
 power-down (the wake deck starts from the power-down operating point, its longest state), the
 start-up (no path that holds the bias at zero; bias start 781 ns at worst), the pd pulse cases, the
 power-down current (4.39 against 4.22 nA) and the supply current (231.4 against 226.1 uA).
+
+Review of the drawn core and the model
+--------------------------------------
+
+The circuit with its core drawn, its model and its datasheet was run against cases that no deck
+of the project ran then: a closed-loop sweep of vout over the input range, the 10 kHz sine at the
+hot crossings and further mismatch draws (N rows), and the plan revised for them was read again
+(V rows). Figures after the fix are from the CI run of commit f136807, extracted core, unless named
+otherwise. N5 and V1 (probes of stage 2 by device) and V2 (the macro's hierarchy) belong to the
+drawing of the other leaves and are not covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - N1
+     - vout bows from its end-point line by 447 uV at ff_hot and 4578 uV at fs, 1.62 V, 85 C, where
+       the inn device has 0.198 V of V_SD at vin 0.25 V; no row sees it
+     - serious
+     - The first stage is balanced: the mirror at a sixth of M5's density and L = 1.5 um, the pair
+       at W/L = 12.5, M5 and the bias reference at L = 1.5 um, Cc 2.4 pF. x is 9 to 30 mV above
+       o1 at every corner and crossing. Rows inl (at most 160 uV), pair_headroom (at least 0.3 V)
+       and tail_headroom (at least 0.12 V) in both models configurations.
+     - inl bench: 4.6, 8.8 and 13.4 uV, at most 83.3 uV on the crossings (fs, 1.62 V, 85 C);
+       core bench: pair V_SD at least 0.358 V, tail at least 0.159 V. A slow ramp gives 84.0
+       against 83.3 uV there (Runs outside CI, make ramp). Fixed.
+   * - N2
+     - every part carries about -1 mV of offset from the x to o1 gap, and its drift, which no
+       trim code cancels
+     - serious for the drift row
+     - The balance of N1 removes the shared part; a fourth drift attempt is that balance.
+     - Trim bench, 30 samples: drift -5.0 to 4.0 uV/C, 9 outside, against -10.1 to 3.4 uV/C and
+       28 outside before; the model's vos0 -300 uV at tt against -1149 uV. Still open and listed
+       (stretch row).
+   * - N3
+     - noise 238.5 uV at ff_hot against the 200 uV row; more tail current and Cc failed the DC
+       gain before
+     - minor
+     - Fourth attempt on the balanced core, tail 40 uA with Cc 3.0 pF: 218.4 uV at ff_hot with
+       382 ns of settling at ss_cold. Taken back (Design failures, Output noise, fourth attempt).
+     - Noise bench: 196.1, 158.4 and 236.8 uV; printed at the crossings by a stretch row, 235.6 uV
+       at worst (ss, 1.62 V, 85 C, low passives). Still open and listed.
+   * - N4
+     - PSRR 37.5 dB at fs, 1.62 V, 85 C with vin 0.25 V, resting on the imbalance
+     - minor (stretch row)
+     - The balance, and the well replica's capacitors matched to the smaller well (0.88 pF, swept
+       on the schematic).
+     - psrr bench: 50.2, 44.0 and 50.9 dB; crossings 42.4 dB at worst (sf, 1.98 V, -40 C),
+       52.3 dB at fs, 1.62 V, 85 C. Fixed.
+   * - V3
+     - a mirror at M5's length and density is the L = 1 mirror that failed the DC gain, and
+       dropping its degeneration costs noise and offset
+     - serious
+     - The mirror keeps its 5 kohm degeneration and gets its balance from a lower density at
+       L = 1.5 um. Mirrors with little degeneration (noise 231 uV at tt) and at L = 1 (66.1 to
+       66.5 dB at the crossing) are recorded in Design failures, Balance of the first stage.
+     - Loop bench: DC gain 68.3 dB at fs, 1.62 V, 85 C; noise 196.1 uV at tt; trim bench sigma
+       0.84 mV; wake 1576 and 910 ns at ss_cold and ff_hot. Fixed.
+   * - V4
+     - a longer or narrower pair lowers gm1, which moves the trim step, and takes V_SD off the
+       tail at vin 0.65 V
+     - serious
+     - The pair kept L = 3 um and went to W/L = 12.5 (gm1 -8%), and the trim units from L = 11 to
+       12 um in the same step. The tail's V_SD has its row.
+     - Core bench: tail 0.159 V at ss_cold; model bench: trim step 372.3 uV at tt (row 200 to
+       450 uV); trim range at least 10.52 mV; settle bench at ss_cold 366.7 ns. Fixed.
+   * - V5
+     - a noise row at the 85 C crossings would fail on landing, and raising the tail takes the
+       trim range under 9 mV
+     - serious
+     - The noise row stays at the three corners; the crossings print the figure through a
+       stretch row, listed as pending while it misses. The fourth attempt re-sized nothing
+       because it was taken back.
+     - Noise bench at the crossings: 215.3 to 235.6 uV at the 85 C crossings and with low
+       passives. Still open and listed.
+   * - V6
+     - a 160 uV linearity row does not imply -74 dB of THD, and the model's quadratic offset
+       hides the knee
+     - minor
+     - The model takes its offset from the inl staircase as a polynomial of up to degree 6; the
+       model bench prints thd_db with a row at -74 dB at the three corners.
+     - Model bench: thd_db -90.0, -85.1 and -91.7 dB; make distortion: model -79.7 against
+       transistors -79.8 dB at fs, 1.62 V, 85 C and -90.0 against -93.2 dB at tt; before the
+       balance -45.8 / -45.7 dB there with the knee followed to 8.7 uV. Fixed.

@@ -169,6 +169,13 @@ it costs the DC gain margin: W = 60, L = 1 with a 2.9 kohm degeneration brings
 the gap to 2 mV but the gain at fs, 1.62 V, 85 C to 66.1 dB, and W = 40, L = 1.5 leaves 40 mV and
 67.8 dB. The row stays listed as pending with the figure of the circuit as built.
 
+A fourth attempt came with the balance of the first stage (Balance of the first stage below),
+which removes the drift that every part shared. On the extracted core the 30 samples give -5.0 to
+4.0 uV/C, 9 outside, against -10.1 to 3.4 uV/C and 28 outside before (CI run). What remains is the
+step's own proportionality to absolute temperature, of either sign with the trim code, which the
+V/R unit of attempt 1 would address. The balance cost the range 0.16 mV at its lowest (10.52 mV)
+and left the supply current at 228 uA. The row stays listed as pending.
+
 PSRR at 1 MHz
 -------------
 

@@ -1,45 +1,188 @@
 Runs outside CI
 ===============
 
-These runs take longer than CI should, or answer a question once. Each is a make target, and the
-figures below are from its last run, on the sources named with it.
+These runs take longer than CI should, or answer a question once. Most are make targets, and the
+figures below are from their last run, on the sources named with them.
 
-Mismatch, 300 samples
----------------------
+Balance of the first stage
+--------------------------
+
+The first stage before its balance (``signoff sim`` of the inl, core, loop, noise and psrr benches
+at each corner and crossing on the sources of commit 7a411f2, extracted core) and after it (the CI
+run of commit f136807, and for the noise at the crossings, which only prints there, ``signoff sim``
+of the noise bench on the same sources). Each cell reads before / after. The pair's V_SD is the
+least of the four devices at vin 0.25 and 0.65 V, the tail's at vin 0.65 V, and x against o1 at
+mid-scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - inl (uV)
+     - x above o1 (mV)
+     - pair V_SD (V)
+     - tail V_SD (V)
+     - DC gain (dB)
+     - noise (uV)
+     - PSRR (dB)
+   * - tt
+     - 79.6 / 4.6
+     - 119.4 / 17.8
+     - 0.423 / 0.562
+     - 0.462 / 0.441
+     - 75.5 / 71.7
+     - 195.2 / 196.1
+     - 55.5 / 50.2
+   * - ss_cold
+     - 14.6 / 8.8
+     - 94.7 / 16.7
+     - 0.507 / 0.618
+     - 0.176 / 0.159
+     - 75.1 / 70.6
+     - 155.9 / 158.4
+     - 53.0 / 44.0
+   * - ff_hot
+     - 446.9 / 13.4
+     - 145.4 / 19.0
+     - 0.344 / 0.512
+     - 0.732 / 0.708
+     - 74.4 / 71.4
+     - 238.5 / 236.8
+     - 52.1 / 50.9
+   * - sf, 1.62 V, 85 C
+     - 57.2 / 1.4
+     - 129.8 / 10.0
+     - 0.488 / 0.646
+     - 0.276 / 0.255
+     - 74.5 / 70.3
+     - 215.5 / 215.3
+     - 42.5 / 46.2
+   * - fs, 1.62 V, 85 C
+     - 4577.9 / 83.3
+     - 135.2 / 18.7
+     - 0.198 / 0.358
+     - 0.494 / 0.470
+     - 68.8 / 68.3
+     - 220.1 / 219.1
+     - 37.5 / 52.3
+   * - ss, 1.62 V, 85 C
+     - 152.9 / 4.3
+     - 127.2 / 10.8
+     - 0.396 / 0.553
+     - 0.318 / 0.295
+     - 74.8 / 70.4
+     - 216.6 / 216.4
+     - 43.9 / 49.2
+   * - ss, 1.62 V, 85 C, low passives
+     - 176.2 / 2.6
+     - 129.3 / 8.8
+     - 0.397 / 0.560
+     - 0.305 / 0.282
+     - 74.7 / 70.1
+     - 237.2 / 235.6
+     - 45.4 / 47.8
+   * - ff, 1.62 V, 85 C
+     - 741.1 / 23.2
+     - 138.1 / 18.2
+     - 0.293 / 0.453
+     - 0.449 / 0.425
+     - 73.1 / 69.8
+     - 218.9 / 217.8
+     - 46.9 / 55.7
+   * - ff, 1.98 V, -40 C, high passives
+     - 36.7 / 5.4
+     - 114.4 / 30.3
+     - 0.444 / 0.561
+     - 0.604 / 0.586
+     - 75.5 / 71.7
+     - 157.7 / 159.7
+     - 47.8 / 46.1
+   * - sf, 1.98 V, -40 C
+     - 9.4 / 1.0
+     - 102.8 / 17.2
+     - 0.652 / 0.769
+     - 0.417 / 0.400
+     - 76.0 / 72.1
+     - 166.2 / 169.0
+     - 44.3 / 42.4
+   * - tt, high passives
+     - 72.7 / 5.0
+     - 118.7 / 19.7
+     - 0.421 / 0.557
+     - 0.471 / 0.451
+     - 75.5 / 71.8
+     - 180.6 / 182.1
+     - 47.0 / 53.0
+   * - tt, low passives
+     - 89.4 / 4.7
+     - 120.7 / 15.5
+     - 0.425 / 0.569
+     - 0.451 / 0.429
+     - 75.5 / 71.5
+     - 213.5 / 213.5
+     - 52.1 / 48.6
+
+The bow is gone at every corner and crossing, and with it the pair's shortfall of V_SD at
+fs, 1.62 V, 85 C. The DC gain lost 3 to 5 dB where it had margin and 0.5 dB at that crossing,
+where it is least. The tail's V_SD at ss_cold fell by 17 mV with the pair's higher V_SG. The
+well replica was matched to the new well (Design failures, Balance of the first stage), and the
+supply rejection now clears 40 dB at every crossing, where fs, 1.62 V, 85 C gave 37.5 dB before.
+
+Linearity bench against a slow ramp
+-----------------------------------
+
+``make ramp`` runs benches/inl.sp and benches/inl_ramp.sp at fs, 1.62 V, 85 C, where the
+transfer bowed most. The ramp deck wakes the driver as the inl bench does and then ramps vin from
+0.24 to 0.66 V at 1 mV/us, reading vout where vin crosses each of the 41 levels. On the sources of
+commit f136807 the settled levels give 83.3 uV and the ramp 84.0 uV. Before the balance, the runs of
+Design review (N1) saw 4.6 mV from settled levels and 3.8 mV from a slow ramp there.
+
+Mismatch, 300 samples and two further draws
+-------------------------------------------
 
 ``make mismatch`` runs the production trim on 300 fixed-seed mismatch samples at tt, with the
-extracted core. It was last run on the sources of commit 964b008, with the reviewed well replica
-in romad_pd, in about 1.5 minutes on 8 cores. The 30-sample column is the ``make check`` run of the
-same sources. The run before the well replica (the sources of the release timer's 288 fF) gave a
-sigma of 0.87 mV, trimmed offsets of -175 to 188 uV, ranges of 10.63 to 11.20 mV and drifts of
--12.2 to 4.7 uV/C.
+extracted core, and ``make draws`` two further draws of 30 samples with seeds 2 and 3, which CI
+does not use. Both were run on the sources of commit f136807. The 30-sample column is the CI run of
+the same sources.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - 30 samples (make check)
+     - 30 samples (CI)
+     - seed 2, 30 samples
+     - seed 3, 30 samples
      - 300 samples
      - limit
    * - untrimmed offset sigma (mV)
-     - 0.85
+     - 0.84
+     - 1.10
+     - 1.12
      - 0.89
      - at most 2.5
    * - trimmed offset, extremes (uV)
-     - -168 to 161
-     - -181 to 182
+     - -159 to 178
+     - -162 to 152
+     - -171 to 172
+     - -178 to 178
      - -300 to 300
    * - trim range, smaller sign (mV)
-     - 10.68 to 11.13
-     - 10.64 to 11.20 (sigma 0.9%)
+     - 10.52 to 10.88
+     - 10.53 to 10.84
+     - 10.42 to 10.80
+     - 10.37 to 10.92 (sigma 0.9%)
      - at least 9
    * - trimmed drift, extremes (uV/C)
-     - -10.1 to 3.4
-     - -12.5 to 5.9 (285 outside)
+     - -5.0 to 4.0
+     - -5.5 to 7.1
+     - -9.2 to 8.5
+     - -6.7 to 8.8
      - -3 to 3 (stretch)
 
-The lowest range of 300 samples still clears 9 mV by 1.6 mV. The drift is the stretch row that
-stays missed (Design failures, Trimmed drift).
+Before the balance the 300 samples gave a sigma of 0.89 mV, trimmed offsets of -181 to 182 uV,
+ranges of 10.64 to 11.20 mV and drifts of -12.5 to 5.9 uV/C with 285 samples outside (sources of
+commit 964b008). The drift is now spread about zero rather than shared by every part, and the
+lowest range of 300 samples clears 9 mV by 1.4 mV.
 
 Solver tolerance
 ----------------
@@ -75,71 +218,19 @@ at ss_cold moves by 4.2% (20.0 to 19.2 uV, against a 160 uV limit) and the wake 
 Distortion at 10 kHz
 --------------------
 
-``make distortion`` runs a 10 kHz sine over the whole output range (vin 0.45 V plus and minus
-0.2 V through 2 kohm, gain 2 into 4 pF) at tt, ss_cold and ff_hot. The model bench fits the model
-at the corner and then runs the sine through it for one period to settle and 16 periods on a 50 ns
-grid. As its check, the same bench runs the same deck on the transistors, with the extracted core,
-for one period and then 4 periods. romad_model/spectrum.py takes THD (harmonics 2 to 9), SFDR and the second and
-third harmonics from an FFT of each coherent record. The run was made on the sources of commit
-964b008, and repeated with the same figures to the last digit after the transistor record moved
-from a deck of its own into the model bench.
+``make distortion`` runs the model bench with ``--sine``: it fits the model at the corner, runs a
+10 kHz sine over the whole output range (vin 0.45 V plus and minus 0.2 V through 2 kohm, gain 2
+into 4 pF) through it for one period to settle and 16 periods on a 50 ns grid, and as its check
+runs the same deck on the transistors, with the extracted core, for one period and then 4 periods.
+romad_model/spectrum.py takes THD (harmonics 2 to 9), SFDR and the second and third harmonics from
+an FFT of each coherent record. It was run at tt and at fs, 1.62 V, 85 C on the sources of commit
+f136807 (README, Distortion, has the table): THD -90.0 dB on the model and -93.2 dB on the
+transistors at tt, -79.7 and -79.8 dB at fs, 1.62 V, 85 C. The model's THD at ss_cold and ff_hot
+(-85.1 and -91.7 dB) is from the CI run, with no transistor record there.
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - THD, model (dB)
-     - -80.3
-     - -87.4
-     - -65.9
-   * - THD, transistors (dB)
-     - -80.3
-     - -91.4
-     - -65.5
-   * - SFDR, model / transistors (dB)
-     - 80.3 / 80.5
-     - 87.4 / 91.6
-     - 65.9 / 66.0
-   * - second harmonic, model / transistors (dB)
-     - -80.3 / -80.5
-     - -87.4 / -91.6
-     - -65.9 / -66.0
-   * - third harmonic, model / transistors (dB)
-     - -117.2 / -92.8
-     - -109.0 / -105.9
-     - -116.3 / -76.0
-
-The model's THD is within 0.4 dB of the transistors' at tt and ff_hot and 4.0 dB above it at
-ss_cold. Both are set by the second harmonic. The model holds only quadratics in the input and
-output levels, so its third harmonic lies 3 to 40 dB under the transistors' and does not count in
-either THD. Setting one pair of the model's coefficients to zero at a time shows where the second
-harmonic comes from (same card and stimulus, ngspice alone):
-
-.. list-table::
-   :header-rows: 1
-
-   * - model THD (dB)
-     - tt
-     - ff_hot
-   * - as fitted
-     - -80.3
-     - -65.9
-   * - gm1 flat against the input level
-     - -81.0
-     - -66.0
-   * - gain flat against the output level
-     - -80.3
-     - -65.9
-   * - offset flat against the input level
-     - -93.2
-     - -97.7
-
-The offset's dependence on the input level dominates: at ff_hot it bows by about 200 uV over the
-input range (vos_k2 = -5.0 mV/V2), so the driver's linearity at the hot corner is set by its
-common-mode rejection, not by the gain. The transistor record was checked against the simulator's
-own floor on the sources of commit 2c9dd86, before the well replica: the same stimulus, step and
-tolerances through an ideal gain of 2 read -220 dB, and reltol 1e-5 or 1e-7 or a 20 ns step moved
-the transistor figures by under 0.01 dB.
+Before the balance (sources of commit b54ff6b) the same target gave -80.1 / -80.3 dB at tt,
+-87.4 / -91.4 dB at ss_cold, -65.5 / -65.5 dB at ff_hot and -45.8 / -45.7 dB at fs, 1.62 V,
+85 C, the second harmonic dominating and set by the offset's dependence on the input level. The
+transistor record was checked against the simulator's own floor on the sources of commit 2c9dd86:
+the same stimulus, step and tolerances through an ideal gain of 2 read -220 dB, and reltol 1e-5 or
+1e-7 or a 20 ns step moved the transistor figures by under 0.01 dB.
