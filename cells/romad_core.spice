@@ -6,9 +6,9 @@
 XMtail cs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
 
 * input pair
-* pfet_01v8_lvt, 225 um2 a side for 1.0 mV sigma. W/L = 12.5 a device sets V_SG about 20 mV above the
-* W/L = 16.7 pair it replaces, for V_SD of both devices at vin 0.25 V (fs, 1.62 V, 85 C), and its smaller
-* gate and drain capacitance buys back the phase that the wide mirror costs. L=3 for intrinsic gain.
+* pfet_01v8_lvt, 225 um2 a side for 1.0 mV sigma. W/L = 12.5 a device raises V_SG by about 20 mV against
+* W/L = 16.7, for V_SD of both devices at vin 0.25 V (fs, 1.62 V, 85 C), and the smaller gate and drain
+* capacitance gives back the phase that the wide mirror costs. L=3 for intrinsic gain.
 * Wells sit at vdd, not at cs: the body effect lifts cs and keeps V_SD of the inp device above 0.3 V at vin 0.25 V.
 XMpa o1 inp cs vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=3 nf=4 ad=5.44 as=8.16 pd=38.66 ps=57.99
 XMpb o1 inp cs vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=3 nf=4 ad=5.44 as=8.16 pd=38.66 ps=57.99
@@ -16,7 +16,7 @@ XMna x inn cs vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=3 nf=4 ad=5.44 as=8.16 pd
 XMnb x inn cs vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=3 nf=4 ad=5.44 as=8.16 pd=38.66 ps=57.99
 
 * mirror load
-* nfet_01v8_lvt at a sixth of M5's current density, so x sits within 25 mV of o1 at every corner
+* nfet_01v8_lvt at a sixth of M5's current density, so x sits 9 to 30 mV above o1 at every corner
 * and crossing: the lower density and L=1.5 take off what the 37 mV of degeneration puts on. Both
 * terms are near proportional to absolute temperature, so the balance holds from -40 to 85 C.
 * The 5 kohm res_high_po segments stay, because they cut the mirror's noise and offset terms by about
