@@ -24,7 +24,7 @@ Ii 0 x dc 0 ac 0
 .control
 * The core is reached through its nets only: extraction renumbers its devices. Its first-stage
 * conductances come from the core deck, its noise shares from the noise deck.
-save @r.xamp.xstage2.xrza.x0.rhead[resistance] @r.xamp.xstage2.xrza.x0.rbody[resistance] @c.xamp.xstage2.xcc.c1[capacitance]
+save @r.xamp.xstage2.xrz1a.x0.rhead[resistance] @r.xamp.xstage2.xrz1a.x0.rbody[resistance] @c.xamp.xstage2.xcc.c1[capacitance]
 save v(x) v(y) v(inn) i(vi) v(vdd) v(xamp.xcore.cs) v(xamp.o1) v(xamp.x)
 save @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gds]
 save @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[gds] @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[vdsat]
@@ -58,7 +58,7 @@ foreach level 0.25 0.65
 
   * compensation zero, from Rz, Cc and gm5 of this operating point
   let gm5 = @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let rz = (@r.xamp.xstage2.xrza.x0.rhead[resistance] + @r.xamp.xstage2.xrza.x0.rbody[resistance])/5
+  let rz = (@r.xamp.xstage2.xrz1a.x0.rhead[resistance] + @r.xamp.xstage2.xrz1a.x0.rbody[resistance])*2/13
   let cc = @c.xamp.xstage2.xcc.c1[capacitance]
   let zero_mhz = 1/(2*pi*cc*(rz - 1/gm5))/1e6
   let rz_gm5 = rz*gm5

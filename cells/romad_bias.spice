@@ -7,15 +7,15 @@ XMP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=
 XMP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * M1
-* 10 uA at the current density and length of M5 (W=1188 L=1.5 at 180 uA)
-XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
+* 10 uA at the current density and length of M5 (W=1188 L=1.5 at 240 uA)
+XM1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=49.5 L=1.5 ad=14.355 as=14.355 pd=99.58 ps=99.58
 
 * M2
 * four units of M1 for a 4:1 density ratio
-XM2a vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
-XM2b vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
-XM2c vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
-XM2d vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=66 L=1.5 ad=19.14 as=19.14 pd=132.58 ps=132.58
+XM2a vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=49.5 L=1.5 ad=14.355 as=14.355 pd=99.58 ps=99.58
+XM2b vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=49.5 L=1.5 ad=14.355 as=14.355 pd=99.58 ps=99.58
+XM2c vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=49.5 L=1.5 ad=14.355 as=14.355 pd=99.58 ps=99.58
+XM2d vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=49.5 L=1.5 ad=14.355 as=14.355 pd=99.58 ps=99.58
 
 * Rs
 * three 1.72 kohm unit segments, 5.16 kohm, 10 uA at tt. Rz in stage 2 is five of the same units in

@@ -22,10 +22,10 @@ XMnb x inn cs vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=3 nf=4 ad=5.44 as=8.16 pd
 * The 5 kohm res_high_po segments stay, because they cut the mirror's noise and offset terms by about
 * 3 and lift its output resistance, which holds the DC gain at fs, 85 C, 1.62 V. L=1.5 rather than 3
 * keeps the gate capacitance at x, and so the mirror doublet, clear of the loop crossover.
-XMxa x x sxa vss sky130_fd_pr__nfet_01v8_lvt W=180 L=1.5 nf=8 ad=26.1 as=32.63 pd=182.32 ps=227.9
-XMxb x x sxb vss sky130_fd_pr__nfet_01v8_lvt W=180 L=1.5 nf=8 ad=26.1 as=32.63 pd=182.32 ps=227.9
-XMoa o1 x soa vss sky130_fd_pr__nfet_01v8_lvt W=180 L=1.5 nf=8 ad=26.1 as=32.63 pd=182.32 ps=227.9
-XMob o1 x sob vss sky130_fd_pr__nfet_01v8_lvt W=180 L=1.5 nf=8 ad=26.1 as=32.63 pd=182.32 ps=227.9
+XMxa x x sxa vss sky130_fd_pr__nfet_01v8_lvt W=160 L=1.5 nf=8 ad=23.2 as=29.0 pd=162.32 ps=202.9
+XMxb x x sxb vss sky130_fd_pr__nfet_01v8_lvt W=160 L=1.5 nf=8 ad=23.2 as=29.0 pd=162.32 ps=202.9
+XMoa o1 x soa vss sky130_fd_pr__nfet_01v8_lvt W=160 L=1.5 nf=8 ad=23.2 as=29.0 pd=162.32 ps=202.9
+XMob o1 x sob vss sky130_fd_pr__nfet_01v8_lvt W=160 L=1.5 nf=8 ad=23.2 as=29.0 pd=162.32 ps=202.9
 XRxa sxa vss vss sky130_fd_pr__res_high_po_1p41 l=21.2
 XRxb sxb vss vss sky130_fd_pr__res_high_po_1p41 l=21.2
 XRoa soa vss vss sky130_fd_pr__res_high_po_1p41 l=21.2

@@ -18,7 +18,7 @@ XRg4 g3 vss vss sky130_fd_pr__res_high_po_1p41 l=42.2
 * Cf
 * about the pair's gate capacitance at inn (0.5 pF), so the divider stays flat past the loop crossover.
 * A larger Cf buys phase margin but leaves a slow Rf Cf tail in the settling.
-XCf inn out sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCf inn out sky130_fd_pr__cap_mim_m3_1 W=17.4 L=17.4
 
 * wire load
 Cw1 inn vss 10f

@@ -38,18 +38,18 @@ XCx x hold vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 
 * o1 precharge
 * Until the release, o1 is held at the gate voltage of M5 by a replica of M5 at its current
-* density (2 of its 18 units, fed 20 uA by a copy of M6), not at vss.
+* density (a twelfth of its width, fed 20 uA by a copy of M6's unit), not at vss.
 * Released from vss, M5 stays off while M6 drives vout 0.36 V past its final value at vin 0.25 V
 * at tt. The 20 uA source draws nothing once hold falls, because its switch opens.
 XPsrc pre vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPsw pre hold o1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPdsw o1 hold rep vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPrep rep rep vss vss sky130_fd_pr__nfet_01v8_lvt W=132 L=1.5 ad=38.28 as=38.28 pd=264.58 ps=264.58
+XPrep rep rep vss vss sky130_fd_pr__nfet_01v8_lvt W=99 L=1.5 ad=28.71 as=28.71 pd=198.58 ps=198.58
 
 * output clamp
 * Sinks M6 while the bias wakes, so vout rises once from vss after the release. It drops under
 * 40 mV at 350 uA, 1.5 times M6's current at ff_hot, and leaks under 0.1 nA at 1.3 V.
-XCout out hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCout out hold vss vss sky130_fd_pr__nfet_01v8 W=11 L=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * well replica
 * The n-well of the input pair sits on vdd and couples the supply into inn, where the 20 kohm

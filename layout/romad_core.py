@@ -174,7 +174,7 @@ for end in (0, 5):
 
 # mirror rows: dummy, Xa, Oa, Ob, Xb, dummy, twice, gate bars facing each other across a tap strip
 # X O O X puts both pairs on one centroid; dummies keep the edge fingers matched
-MIRROR_W, MIRROR_L, MIRROR_NF = 22.5, 1.5, 4
+MIRROR_W, MIRROR_L, MIRROR_NF = 20.0, 1.5, 4
 MY = NY + 14.0
 MIRROR_GAP = 1.85
 MIRROR_ROWS = [(MY, 1), (MY + MIRROR_W + MIRROR_GAP, -1)]
