@@ -18,8 +18,8 @@ XM2c vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=49.5 L=1.5 ad=14.355 as=14.355
 XM2d vbp vbn rs vss sky130_fd_pr__nfet_01v8_lvt W=49.5 L=1.5 ad=14.355 as=14.355 pd=99.58 ps=99.58
 
 * Rs
-* three 1.72 kohm unit segments, 5.16 kohm, 10 uA at tt. Rz in stage 2 is five of the same units in
-* parallel, so Rs/Rz is a count (15) and the heads track too. The pair sits close to weak inversion,
+* three 1.72 kohm unit segments, 5.16 kohm, 10 uA at tt. Rz in stage 2 is 13 parallel strings of two
+* of the same units, so Rs/Rz is a ratio of unit counts (39/2) and the heads track too. The pair sits close to weak inversion,
 * so rs is only about 53 mV above vss.
 XRs1 rs rs1 vss sky130_fd_pr__res_high_po_1p41 l=6.26
 XRs2 rs1 rs2 vss sky130_fd_pr__res_high_po_1p41 l=6.26

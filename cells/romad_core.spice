@@ -2,7 +2,7 @@
 .subckt romad_core vdd vss inp inn vbp vbn x o1 trim5 trim4 trim3 trim2 trim1 trim0
 
 * tail
-* 30 uA, three bias units (W=20 L=1 per 10 uA); low density keeps V_SD above 0.15 V at vin 0.65 V cold
+* 30 uA, three bias units (W=20 L=1 per 10 uA); low density keeps V_SD above 0.14 V at vin 0.65 V cold
 XMtail cs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=60 L=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
 
 * input pair
@@ -16,12 +16,13 @@ XMna x inn cs vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=3 nf=4 ad=5.44 as=8.16 pd
 XMnb x inn cs vdd sky130_fd_pr__pfet_01v8_lvt W=37.5 L=3 nf=4 ad=5.44 as=8.16 pd=38.66 ps=57.99
 
 * mirror load
-* nfet_01v8_lvt at a sixth of M5's current density, so x sits 9 to 30 mV above o1 at every corner
-* and crossing: the lower density and L=1.5 take off what the 37 mV of degeneration puts on. Both
-* terms are near proportional to absolute temperature, so the balance holds from -40 to 85 C.
+* nfet_01v8_lvt at under a quarter of M5's current density, so x sits within 25 mV of o1 at every
+* corner and crossing: the lower density and L=1.5 take off what the 37 mV of degeneration puts on.
+* Both terms are near proportional to absolute temperature, so the balance holds from -40 to 85 C.
 * The 5 kohm res_high_po segments stay, because they cut the mirror's noise and offset terms by about
-* 3 and lift its output resistance, which holds the DC gain at fs, 85 C, 1.62 V. L=1.5 rather than 3
-* keeps the gate capacitance at x, and so the mirror doublet, clear of the loop crossover.
+* 3 and lift its output resistance, which holds the DC gain at fs, 85 C, 1.62 V. L=1.5 rather than 3,
+* and W=160 rather than 180, keep the gate capacitance at x, and so the mirror doublet, clear of the
+* loop crossover: W=160 gave 1.5 deg of phase margin for 9 mV more of x against o1.
 XMxa x x sxa vss sky130_fd_pr__nfet_01v8_lvt W=160 L=1.5 nf=8 ad=23.2 as=29.0 pd=162.32 ps=202.9
 XMxb x x sxb vss sky130_fd_pr__nfet_01v8_lvt W=160 L=1.5 nf=8 ad=23.2 as=29.0 pd=162.32 ps=202.9
 XMoa o1 x soa vss sky130_fd_pr__nfet_01v8_lvt W=160 L=1.5 nf=8 ad=23.2 as=29.0 pd=162.32 ps=202.9

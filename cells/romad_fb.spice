@@ -16,8 +16,9 @@ XRg3 g2 g3 vss sky130_fd_pr__res_high_po_1p41 l=42.2
 XRg4 g3 vss vss sky130_fd_pr__res_high_po_1p41 l=42.2
 
 * Cf
-* about the pair's gate capacitance at inn (0.5 pF), so the divider stays flat past the loop crossover.
-* A larger Cf buys phase margin but leaves a slow Rf Cf tail in the settling.
+* 0.6 pF, a little above the pair's gate capacitance at inn (0.5 pF): the lead in the feedback factor
+* gives 1.7 deg of phase margin where the passives run low. 0.7 pF left a slow Rf Cf tail in the
+* settling where they run high (385 ns at ss, 1.62 V, 85 C).
 XCf inn out sky130_fd_pr__cap_mim_m3_1 W=17.4 L=17.4
 
 * wire load

@@ -48,7 +48,7 @@ XPrep rep rep vss vss sky130_fd_pr__nfet_01v8_lvt W=99 L=1.5 ad=28.71 as=28.71 p
 
 * output clamp
 * Sinks M6 while the bias wakes, so vout rises once from vss after the release. It drops under
-* 40 mV at 350 uA, 1.5 times M6's current at ff_hot, and leaks under 0.1 nA at 1.3 V.
+* 40 mV at 480 uA, 1.5 times M6's current at ff_hot, and leaks under 0.1 nA at 1.3 V.
 XCout out hold vss vss sky130_fd_pr__nfet_01v8 W=11 L=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * well replica

@@ -13,7 +13,7 @@ XM5 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1188 L=1.5 nf=36 ad=172.26 as=1
 XM6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 W=480 L=1 nf=24 ad=69.6 as=75.4 pd=486.96 ps=527.54
 
 * Cc
-* 2.45 pF, for phase margin with the wide mirror and the longer M5; bottom plate on out, where its
+* 2.5 pF, for phase margin with the wide mirror and the longer M5; bottom plate on out, where its
 * parasitic adds to the 4 pF load
 XCc z out sky130_fd_pr__cap_mim_m3_1 W=35.4 L=35.4
 

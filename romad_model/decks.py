@@ -8,7 +8,7 @@ INL_DECK = "benches/inl.sp"
 
 M5 = "@m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt"
 M6 = "@m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8"
-RZ = "@r.xamp.xstage2.xrza.x0"
+RZ = "@r.xamp.xstage2.xrz1a.x0"
 CC = "@c.xamp.xstage2.xcc.c1[capacitance]"
 
 TRIM_PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
@@ -110,7 +110,7 @@ save v(out) v(inn) i(vdd) i(vground) {M5}[gm] {M6}[id] {RZ}.rhead[resistance] {R
 op
 let gm5 = {M5}[gm]
 let i6 = abs({M6}[id])
-let rz = ({RZ}.rhead[resistance] + {RZ}.rbody[resistance])/5
+let rz = ({RZ}.rhead[resistance] + {RZ}.rbody[resistance])*2/13
 let cc = {CC}
 let iq = -i(vdd)
 echo "gm5 = $&gm5"
