@@ -22,7 +22,7 @@ setplot noise2
 let total_uv = onoise_total*1e6
 echo "noise_uv_rms = $&total_uv"
 
-* every integrated contribution, for the shares of the divider and the core (benches/noise_shares.py)
+* every integrated contribution, for the shares of each block and the source (benches/noise_shares.py)
 set filetype=ascii
 write noise_total.raw
 

@@ -319,3 +319,39 @@ W = 240 um for the same balance: 68.5 dB at fs, 1.62 V, 85 C, 180.8 uV at tt but
 ff_hot, with the settling at ss_cold at 382 ns against the 400 ns limit and 10 uA more supply.
 With Cc at 2.85 pF the settling was 364 ns and the noise 232.1 uV at ff_hot. Taken back, and the
 row stays missed at ff_hot only.
+
+Phase margin and settling with room for the wiring
+--------------------------------------------------
+
+After the balance the phase margin fell to 55.3 deg at ss, 1.62 V, -40 C with low passives, where
+Rz gm5 at vin 0.65 V also missed its row (1.094 against 1.097), and the settling took 376 ns at
+ss, 1.62 V, 85 C with high passives (loop and settle benches, extracted core, commit 8cbaeba).
+Low resistors raise every current and gm1 while the second pole stays held by M5's 7.9 pF of gate
+at o1, and the mirror's doublet (its pole at x near 12 to 14 MHz) costs about 13 deg at the
+crossover. The budgets are 58 deg and 360 ns at every corner and crossing. Each attempt was run
+with the loop and settle benches at the corners and crossings where each is least, on the
+extracted core unless the schematic is named.
+
+1. More current through the same M5: M6 from 18 to 24 units (240 uA), M1, M2 and the o1 replica
+   narrowed to M5's new density (W = 49.5 and 99 um), Rz re-divided as 13 parallel strings of two
+   units (265 ohm) so that Rz gm5 stays a count, and Cc 2.45 pF. gm5 rises while the gate
+   capacitance stays: 58.5 deg at worst (ss, 1.62 V, -40 C, low passives), 357 ns at worst
+   (ss, 1.62 V, 85 C, high passives), 68.42 dB at fs, 1.62 V, 85 C and both Rz gm5 rows met, for
+   292 uA at tt. The budgets are met with nothing left for the wiring. Kept as the base of the
+   next two.
+2. The feedback factor. Cf from 0.51 to 0.6 pF, a little above the pair's gate capacitance at inn,
+   puts a lead in the feedback factor: 60.2 deg and 337 ns. At 0.7 pF it gave 61.7 deg but a slow
+   Rf Cf tail where the passives run high (385 ns at ss, 1.62 V, 85 C and 384 ns at tt, high
+   passives, with no overshoot). Cc at 2.6 pF alone gave 59.8 deg and 364 ns. Cf 0.6 pF with Cc
+   2.5 pF gave 60.7 deg and 338 ns, and is kept.
+3. The mirror's doublet. At L = 1 um with the same W (schematic), +3.4 deg, but the DC gain fell
+   to 67.6 dB at fs, 1.62 V, 85 C, under the 68 dB row. At L = 1.5 um and W = 120 um (schematic),
+   +3 deg and 0.1 dB more gain, but x rose to 27.8 mV above o1 at ff, 1.98 V, -40 C, high passives
+   and the bow at fs, 1.62 V, 85 C to 92.5 uV. W = 150 um gave +1.5 deg with x 25.5 mV above o1
+   there (extracted). W = 160 um is kept: 61.6 deg at worst, 323 ns at worst, 68.46 dB, x 0 to
+   23 mV above o1 and the bow at most 29 uV at every corner and crossing.
+
+The higher density of M5 lifted o1 by about 10 mV and brought x to 4 mV above o1 at tt. The
+narrower mirror of attempt 3 sets it back to 10 mV. Two routes that the design review's runs
+had already closed (sources of commit 8cbaeba, not repeated here): M5 narrower at the same current
+cost the DC gain and the Rz rows, and M5 wider with its current barely moved the second pole.
