@@ -9,12 +9,25 @@ from pathlib import Path
 import numpy as np
 from romad_trim.cli import run_options
 
-from . import decks, fit, spectrum
+from . import decks, fit, held, spectrum
 from .spice import BenchError, named_table, need, run, table, write_init
 
 LEVELS = (0.25, 0.45, 0.65)
-CODES = (0, 1, -1, 2, -2, 4, -4, 8, -8, 16, -16)
+CODES = (1, -1, 2, -2, 4, -4, 8, -8, 16, -16)
 OSDI = "build/model/romad.osdi"
+
+# held levels after a pd release: vin at LEVELS and then the trim codes at mid-scale, inp - inn at
+# -DIFFERENCE and +DIFFERENCE about each level, and the output moved by SHIFTS. With 2 us holds
+# every level at ss_cold lies within 0.002 uV of the same level held 4 us; 1 us left vout 3.6 uV short.
+HOLD = 2e-6
+DIFFERENCE = 1e-3
+SHIFTS = tuple(round(0.21 - 0.01 * index, 2) for index in range(43))
+CLOSED_LOOP = held.Staircase(len(LEVELS) + len(CODES), hold=HOLD)
+FIRST_STAGE = held.Staircase(2 * len(LEVELS), hold=HOLD)
+OUTPUT_LEVEL = held.Staircase(len(SHIFTS), hold=HOLD)
+
+# largest input-referred change of a level over the end of its hold
+DRIFT = 0.1e-6
 
 # every parameter of the card, with the unit and scale it is printed in
 PRINTED = {
@@ -90,13 +103,35 @@ def write_parameters(path, parameters):
 
 
 def inl_run(folder, name, head, deck):
-    """The inl bench's deck on the circuit of head: its printed gain and inl, and its levels and distances in V."""
+    """The inl bench's deck on the circuit of head: its printed gain and inl, its distances in V, and its settled
+    levels (vin, vout, vin - inn)."""
     found = run(folder, name, decks.bench_deck(deck, head))
     gain, inl_uv = need(found, ("gain", "inl_uv"), name)
     written = folder / "inl_distance.dat"
-    levels = named_table(written, ("vin", "distance_uv"))
+    distance = named_table(written, ("vin", "distance_uv"))
     written.replace(folder / f"{name}.dat")
-    return gain, inl_uv, levels[:, 0], levels[:, 1] * 1e-6
+    written = folder / "inl_levels.dat"
+    levels = named_table(written, ("vin", "vout", "vid"))
+    written.replace(folder / f"{name}_levels.dat")
+    if distance.shape[0] != levels.shape[0] or np.max(np.abs(distance[:, 0] - levels[:, 0])) > 1e-9:
+        raise BenchError(f"{name}: the distances and the levels are not at the same inputs")
+    return gain, inl_uv, distance[:, 1] * 1e-6, levels
+
+
+def held_run(folder, name, text, staircase, columns):
+    """A deck of held levels: each column's level at every hold, and each column's largest drift."""
+    run(folder, name, text)
+    record = table(folder / f"{name}.txt", columns)
+    found = [held.levels(record[:, 0], record[:, column], staircase) for column in range(1, columns + 1)]
+    return [values for values, _ in found], [drift for _, drift in found]
+
+
+def check_drift(name, drift):
+    """drift input-referred in V; a level still moving at the end of its hold fails."""
+    if not drift <= DRIFT:
+        raise BenchError(f"{name}: a level moved {drift * 1e6:.3g} uV input-referred over the end of its hold, "
+                         f"more than {DRIFT * 1e6:g} uV")
+    return drift
 
 
 def fit_parameters(folder, header, netlist, cells, vdd, inl_deck):
@@ -107,31 +142,41 @@ def fit_parameters(folder, header, netlist, cells, vdd, inl_deck):
     zero = fit.zero_from_stage2(rz, cc, gm5)
     a0, fp1, fp2, misfit_db, misfit_deg = fit.fit_poles(response[:, 0], response[:, 1] + 1j * response[:, 2], zero)
 
-    found = run(folder, "closed_loop", decks.closed_loop_dc(header, netlist, cells, vdd, CODES))
-    sweep = table(folder / "closed_loop.txt", 3)
-    vin, vid, vout, o1 = sweep.T
-    by_code = {code: value for code, value in zip(CODES, need(found, [f"vout_code_{code:+d}" for code in CODES], "closed_loop"))}
-    closed_gain = (np.interp(LEVELS[-1], vin, vout) - np.interp(LEVELS[0], vin, vout)) / (LEVELS[-1] - LEVELS[0])
+    # the static transfer: the inl staircase on the transistors
+    closed_gain, inl_uv, distance, settled = inl_run(folder, "inl_transistors", decks.transistor_head(header, netlist, cells), inl_deck)
+    vin, vout, vid = settled.T
+    # vmid is the open-loop deck's operating point, which only its AC response checks otherwise
+    middle = float(np.interp(LEVELS[1], vin, vout))
+    if abs(vout_mid - middle) > 1e-3:
+        raise BenchError(f"the open-loop operating point holds vout at {vout_mid:.6g} V, the staircase {middle:.6g} V at vin {LEVELS[1]} V")
+
+    # o1 at the three levels, then the trim codes at mid-scale
+    holds = [(level, 0) for level in LEVELS] + [(LEVELS[1], code) for code in CODES]
+    (code_vout, code_o1), (drift, _) = held_run(folder, "closed_loop", decks.closed_loop(header, netlist, cells, vdd, holds, CLOSED_LOOP),
+                                                CLOSED_LOOP, 2)
+    closed_drift = check_drift("closed_loop", drift / closed_gain)
+    by_code = dict(zip(CODES, code_vout[len(LEVELS):]))
     weights, step = fit.trim_table(by_code, closed_gain)
 
-    levels = [(level, float(np.interp(level, vin, o1))) for level in LEVELS]
-    found = run(folder, "first_stage", decks.first_stage(header, netlist, cells, levels))
-    gm1 = need(found, [f"gm1_{index}" for index in range(3)], "first_stage")
+    holds = [(level, sign * DIFFERENCE, o1) for level, o1 in zip(LEVELS, code_o1[:len(LEVELS)]) for sign in (-1, 1)]
+    (current,), (drift,) = held_run(folder, "first_stage", decks.first_stage(header, netlist, cells, holds, FIRST_STAGE), FIRST_STAGE, 1)
+    gm1 = [fit.transconductance(low, high, DIFFERENCE) for low, high in zip(current[0::2], current[1::2])]
+    first_drift = check_drift("first_stage", drift / min(gm1))
     gm1_k1, gm1_k2 = fit.quadratic(LEVELS, gm1, LEVELS[1])
 
     # gain against output level at a fixed input level: the integrator's leak conductance goes as 1/A
-    run(folder, "output_level", decks.output_level(header, netlist, cells))
-    shifted = table(folder / "output_level.txt", 2)
-    shifted = shifted[np.argsort(shifted[:, 2])]
+    (shifted_vid, shifted_vout), (drift, _) = held_run(folder, "output_level", decks.output_level(header, netlist, cells, SHIFTS, OUTPUT_LEVEL),
+                                                       OUTPUT_LEVEL, 2)
+    output_drift = check_drift("output_level", drift)
+    order = np.argsort(shifted_vout)
     out_levels = np.interp(LEVELS, vin, vout)
-    gain = fit.gain_against_output(shifted[:, 1], shifted[:, 2], out_levels)
+    gain = fit.gain_against_output(shifted_vid[order], shifted_vout[order], out_levels)
     gout_k1, gout_k2 = fit.quadratic(out_levels, 1 / gain, vout_mid)
 
-    # offset against input level: the inl levels' input error, less what the model's own leak and gm1 give
-    inl_gain, inl_uv, levels, distance = inl_run(folder, "inl_transistors", decks.transistor_head(header, netlist, cells), inl_deck)
+    # offset against input level: the staircase's input difference, less what the model's own leak and gm1 give
     own = {"a0": a0, "fp1": fp1, "cc": cc, "vmid": vout_mid, "vcm_mid": LEVELS[1], "gm1_k1": gm1_k1, "gm1_k2": gm1_k2,
            "gout_k1": gout_k1, "gout_k2": gout_k2}
-    vos, degree, residual = fit.offset_against_level(own, levels, distance, inl_gain, (vin, vid, vout))
+    vos, degree, residual = fit.offset_against_level(own, vin, vout, vid)
 
     found = run(folder, "step", decks.step(header, netlist, cells))
     slew = fit.slew(*need(found, ("slew_rise", "slew_fall"), "step"))
@@ -147,15 +192,16 @@ def fit_parameters(folder, header, netlist, cells, vdd, inl_deck):
     parameters = {
         **own, "fp2": fp2, "fz": zero, "cin": cin, "isat": slew * cc, "isource": i6, **FIXED,
         "vos0": vos[0], **{f"vos_k{power}": value for power, value in enumerate(vos) if power},
-        "vcm_low": float(levels[0]), "vcm_high": float(levels[-1]),
+        "vcm_low": float(vin[0]), "vcm_high": float(vin[-1]),
         **{f"trim_w{bit}": weight for bit, weight in enumerate(weights)}, "tau_wake": tau_wake, "iq": iq, "gpark": gpark,
     }
     extra = {"model_trim_step_uv": step * 1e6, "inl_transistors_uv": inl_uv, "vos_fit_degree": degree,
              "vos_fit_residual_uv": residual * 1e6, "fit_misfit_db": misfit_db, "fit_misfit_deg": misfit_deg,
              "slew_v_per_us": slew / 1e6, "release_ns": release * 1e9, "wake_transistors_ns": wake_ns, "gm5_ms": gm5 * 1e3, "rz_ohm": rz, "closed_gain": closed_gain,
+             "closed_loop_drift_uv": closed_drift * 1e6, "first_stage_drift_uv": first_drift * 1e6, "output_level_drift_uv": output_drift * 1e6,
              **{f"gm1_{index}_us": value * 1e6 for index, value in enumerate(gm1)},
              **{f"gain_{index}_db": 20 * math.log10(value) for index, value in enumerate(gain)}}
-    return check_parameters(parameters), extra, (levels, distance)
+    return check_parameters(parameters), extra, (vin, distance)
 
 
 def compare(folder, header, netlist, cells, card):
@@ -224,7 +270,8 @@ def main(argv=None):
         (extra["wake_model_ns"],) = need(found, ("wake_ns",), "wake_model")
 
         # the inl stimulus again, on the model: its distance against the transistors'
-        _, extra["inl_model_uv"], model_levels, model_distance = inl_run(folder, "inl_model", decks.model_head(header, cells, card), inl_deck)
+        _, extra["inl_model_uv"], model_distance, model_settled = inl_run(folder, "inl_model", decks.model_head(header, cells, card), inl_deck)
+        model_levels = model_settled[:, 0]
         if model_levels.shape != levels.shape or np.max(np.abs(model_levels - levels)) > 1e-6:
             raise BenchError("the inl levels of the model are not those of the transistors")
         extra["inl_model_error_uv"] = float(np.max(np.abs(model_distance - distance))) * 1e6

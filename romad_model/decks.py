@@ -13,6 +13,15 @@ CC = "@c.xamp.xstage2.xcc.c1[capacitance]"
 
 TRIM_PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 
+# The operating point is solved at the default tolerance and the transient after its second time
+# point at reltol 1e-6, as in the inl bench: ngspice applies an option to the task of the .tran line,
+# which run starts and resume continues, and not to the task that a tran command makes.
+TIGHT_RUN = """stop after 2
+run
+option reltol=1e-6
+resume
+"""
+
 # time from the pd release at 100 ns to vout within 160 uV of its final value
 WAKE_MEASURE = """meas tran final avg v(vout) from=2.8u to=3u
 let err = abs(v(vout) - final)
@@ -136,76 +145,83 @@ echo "cin = $&cin"
 """
 
 
-def closed_loop_dc(header, netlist, cells, vdd, codes):
-    """romad at gain 2: a DC sweep of vin over the input range, then the operating point against trim code."""
-    text = _head("closed-loop DC and trim", header, netlist, cells) + f"""
+def _held(staircase):
+    return f".option method=gear\n.tran 10n {staircase.stop:.9g}\n"
+
+
+def _release():
+    return "Vpd pd_src 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)\nRpd pd_src pd 1k\n"
+
+
+def code_bits(code):
+    """Levels 0 or 1 of trim5 (the sign) to trim0 for a signed code of -31 to 31."""
+    if not -31 <= code <= 31:
+        raise BenchError(f"trim code {code} is outside -31 to 31")
+    return [int(code > 0)] + [(abs(code) >> bit) & 1 for bit in range(4, -1, -1)]
+
+
+def closed_loop(header, netlist, cells, vdd, holds, staircase):
+    """romad at gain 2 after a pd release, vin and the trim code stepped and held: vout and o1 written."""
+    vin = staircase.pwl(level for level, _ in holds)
+    bits = [code_bits(code) for _, code in holds]
+    pins = "".join(f"V{pin} {pin} 0 {staircase.pwl(vdd * code[index] for code in bits)}\n" for index, pin in enumerate(TRIM_PINS))
+    return _head("closed-loop levels and trim", header, netlist, cells) + f"""{_held(staircase)}
 Vdd vdd 0 {{vdd}}
-Vin vin 0 dc 0.45
-Vpd pd 0 0
-{_trim_sources()}Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad
+Vin vin 0 {vin}
+{_release()}{pins}Xdut vdd 0 vin vout pd {' '.join(TRIM_PINS)} romad
 Cs vout 0 4p
 
 .control
-save v(vin) v(vout) v(xdut.inn) v(xdut.xamp.o1)
-dc vin 0.25 0.65 0.01
-let vid = v(vin) - v(xdut.inn)
-let o1 = v(xdut.xamp.o1)
-wrdata closed_loop.txt vid v(vout) o1
-alter vin dc=0.45
+save v(vout) v(xdut.xamp.o1)
+{TIGHT_RUN}wrdata closed_loop.txt v(vout) v(xdut.xamp.o1)
+.endc
+.end
 """
-    for code in codes:
-        bits = [int(code > 0)] + [(abs(code) >> bit) & 1 for bit in range(4, -1, -1)]
-        text += "".join(f"alter v{pin} dc={vdd * level:g}\n" for pin, level in zip(TRIM_PINS, bits))
-        text += f'op\nlet vout_code = v(vout)\necho "vout_code_{code:+d} = $&vout_code"\n'
-    return text + ".endc\n.end\n"
 
 
-def output_level(header, netlist, cells):
-    """romad_amp with its divider, inp fixed at mid-scale and a DC shift between the divider and inn that moves out
-    over its range: the input difference against the output level at a fixed input level."""
-    return _head("gain against output level", header, netlist, cells) + f"""
+def output_level(header, netlist, cells, shifts, staircase):
+    """romad_amp with its divider, inp at mid-scale and a source between the divider and inn that steps out
+    over its range after a pd release: the input difference against the output level at a fixed input level."""
+    return _head("gain against output level", header, netlist, cells) + f"""{_held(staircase)}
 Vdd vdd 0 {{vdd}}
 Vin inp 0 dc 0.45
-Vpd pd 0 0
-{_trim_sources()}Xamp vdd 0 inp ina out pd {' '.join(TRIM_PINS)} romad_amp
+{_release()}{_trim_sources()}Xamp vdd 0 inp ina out pd {' '.join(TRIM_PINS)} romad_amp
 Xfb out inn 0 romad_fb
-Vshift ina inn dc 0
+Vshift ina inn {staircase.pwl(shifts)}
 Cs out 0 4p
 
 .control
 save v(inp) v(ina) v(out)
-dc vshift 0.21 -0.21 -0.01
-let vid = v(inp) - v(ina)
+{TIGHT_RUN}let vid = v(inp) - v(ina)
 wrdata output_level.txt vid v(out)
 .endc
 .end
 """
 
 
-def first_stage(header, netlist, cells, levels):
-    """The core with its bias, o1 held at its closed-loop level: the output current against the input difference."""
-    text = _head("first-stage transconductance", header, netlist, cells) + f"""
+def first_stage(header, netlist, cells, holds, staircase):
+    """The core with its bias after a pd release, o1 held by a source and inp and inn stepped about a common
+    level: the current into o1 at each hold of (common level, inp - inn, o1)."""
+    common = staircase.pwl(level for level, _, _ in holds)
+    difference = staircase.pwl(value for _, value, _ in holds)
+    o1 = staircase.pwl(value for _, _, value in holds)
+    return _head("first-stage transconductance", header, netlist, cells) + f"""{_held(staircase)}
 Vdd vdd 0 {{vdd}}
-Vpd pd 0 0
-Vpdb pdb 0 {{vdd}}
+Vpd pd 0 pwl(0 {{vdd}} 0.5u {{vdd}} 0.501u 0)
+Vpdb pdb 0 pwl(0 0 0.5u 0 0.501u {{vdd}})
 {_trim_sources()}Xbias vdd 0 pd pdb vbp vbn romad_bias
 Xcore vdd 0 inp inn vbp vbn x o1 {' '.join(TRIM_PINS)} romad_core
-Vcm cm 0 dc 0.45
-Vdiff inp cm dc 0
+Vcm cm 0 {common}
+Vdiff inp cm {difference}
 Vneg inn cm dc 0
-Vo1 o1 0 dc 0.5
+Vo1 o1 0 {o1}
 
 .control
 save i(vo1)
+{TIGHT_RUN}wrdata first_stage.txt i(vo1)
+.endc
+.end
 """
-    for index, (vcm, o1) in enumerate(levels):
-        text += f"""alter vcm dc={vcm}
-alter vo1 dc={o1}
-dc vdiff -1m 1m 1m
-let gm1 = -(i(vo1)[2] - i(vo1)[0])/2m
-echo "gm1_{index} = $&gm1"
-"""
-    return text + ".endc\n.end\n"
 
 
 def step(header, netlist, cells):

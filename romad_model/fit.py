@@ -144,6 +144,16 @@ def gain_against_output(vid, vout, levels):
     return 1 / inverse
 
 
+def transconductance(low, high, difference):
+    """gm1 from i(vo1), the current out of o1 into the source that holds it, at inp - inn = -difference and
+    +difference. i(vo1) falls as the difference rises, so gm1 is positive."""
+    if not difference > 0:
+        raise BenchError(f"the input difference {difference} is not positive")
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise BenchError(f"the currents into o1 {low} and {high} are not both numbers")
+    return -(high - low) / (2 * difference)
+
+
 def slew(rise, fall):
     """One slew rate for the tanh of the first stage: the mean of both directions, which differ by a few percent."""
     if not (rise > 0 and fall > 0):
@@ -171,35 +181,6 @@ def trim_table(vout_by_code, closed_gain):
     return weights, step
 
 
-def transfer_levels(vin, distance, gain, sweep_vin, sweep_vout):
-    """vout at each level of the inl deck, from its end-point gain and its distance from that line.
-
-    The deck prints neither end point, so the line is placed on the closed-loop DC sweep by its mean
-    difference over the range. Only the constant of the offset hangs on the sweep."""
-    vin, distance = _finite_levels(vin, distance, "inl levels")
-    if not (math.isfinite(gain) and gain > 0):
-        raise BenchError(f"the inl gain {gain} is not a positive number")
-    sweep_vin = np.asarray(sweep_vin, dtype=float)
-    sweep_vout = np.asarray(sweep_vout, dtype=float)
-    if len(sweep_vin) < 2 or np.any(np.diff(sweep_vin) <= 0) or vin[0] < sweep_vin[0] - 1e-3 or vin[-1] > sweep_vin[-1] + 1e-3:
-        raise BenchError("the closed-loop DC sweep does not cover the inl levels")
-    line = gain * vin + distance
-    return line + float(np.mean(np.interp(vin, sweep_vin, sweep_vout) - line))
-
-
-def divider(vout, vinn):
-    """Slope and intercept of inn against out over a DC sweep; the divider must be a straight line."""
-    vout = np.asarray(vout, dtype=float)
-    vinn = np.asarray(vinn, dtype=float)
-    if len(vout) < 3 or len(vout) != len(vinn) or not (np.all(np.isfinite(vout)) and np.all(np.isfinite(vinn))):
-        raise BenchError("the divider needs at least three finite points of out and inn")
-    slope, intercept = np.polyfit(vout, vinn, 1)
-    bow = np.max(np.abs(slope * vout + intercept - vinn))
-    if not 0 < slope < 1 or bow > 1e-6:
-        raise BenchError(f"inn against out is not a divider: slope {slope:.6g}, {bow * 1e6:.3g} uV off its line")
-    return float(slope), float(intercept)
-
-
 def input_difference(parameters, vin, vout):
     """The input difference that the model itself needs to hold vout at vin: its leak over its gm1.
 
@@ -215,15 +196,14 @@ def input_difference(parameters, vin, vout):
     return leak / gm1
 
 
-def offset_against_level(own, levels, distance, gain, sweep):
-    """The offset polynomial of a part from its inl levels, its end-point gain and distance, and a closed-loop
-    DC sweep (vin, vin - inn, vout) that places the line and gives the divider; own holds the model's parameters
-    of gain and gm1."""
-    sweep_vin, sweep_vid, sweep_vout = (np.asarray(column, dtype=float) for column in sweep)
-    slope, intercept = divider(sweep_vout, sweep_vin - sweep_vid)
-    vout = transfer_levels(levels, distance, gain, sweep_vin, sweep_vout)
-    error = np.asarray(levels, dtype=float) - (slope * vout + intercept)
-    return offset_polynomial(levels, input_difference(own, levels, vout) - error, own["vcm_mid"])
+def offset_against_level(own, vin, vout, vid):
+    """The offset polynomial of a part from its settled levels: vin, vout and the input difference vin - inn
+    that holds vout there. own holds the model's parameters of gain and gm1."""
+    vin, vout = _finite_levels(vin, vout, "settled levels")
+    vid = np.asarray(vid, dtype=float)
+    if vid.shape != vin.shape or not np.all(np.isfinite(vid)):
+        raise BenchError("settled levels: the input difference does not match vin and vout")
+    return offset_polynomial(vin, input_difference(own, vin, vout) - vid, own["vcm_mid"])
 
 
 def offset_polynomial(levels, offsets, centre):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from romad_model import bench, fit, spice
+from romad_model import bench, decks, fit, held, spice
 from romad_model.spice import BenchError
 
 
@@ -208,3 +208,124 @@ def test_model_bench_settles_on_the_settle_bench_stimulus():
     deck = decks.settle("", "settle")
     for line in ("Rin vin_src vin 2k", "Cs vout 0 4p", "tran 0.1n 4.5u 0 0.5n", ".option reltol=1e-5 method=gear"):
         assert line in bench and line in deck
+
+
+def settling(staircase, levels, tau=50e-9):
+    """A record that settles on each level with time constant tau, sampled unevenly as a simulator would."""
+    steps = np.unique(np.concatenate([np.linspace(0, 1, 100), np.linspace(0, 1, 100) ** 3]))
+    time = [0.0]
+    for index in range(staircase.count):
+        start = 0.0 if index == 0 else staircase.first + index * staircase.hold
+        end = staircase.first + (index + 1) * staircase.hold
+        time += list(start + (end - start) * steps)[1:]
+    time = np.array(time)
+    value = np.full_like(time, levels[0])
+    for index in range(1, staircase.count):
+        edge = staircase.first + index * staircase.hold
+        after = time > edge
+        value[after] += (levels[index] - levels[index - 1]) * (1 - np.exp(-(time[after] - edge) / tau))
+    return time, value
+
+
+def test_held_levels_of_a_settling_record():
+    staircase = held.Staircase(3, hold=2e-6)
+    time, value = settling(staircase, [0.5, 0.9, 1.3])
+    found, drift = held.levels(time, value, staircase)
+    assert found == pytest.approx([0.5, 0.9, 1.3], abs=1e-12)
+    assert drift < 1e-12
+
+
+def test_held_mean_of_a_ramp_is_its_middle():
+    time = np.array([0.0, 1e-6, 1.3e-6, 1.35e-6, 1.9e-6, 2.2e-6, 3e-6])
+    assert held.mean(time, 2 * time / 1e-6, 1.1e-6, 2.1e-6) == pytest.approx(3.2, rel=1e-12)
+    assert held.mean(time, -2 * time / 1e-6, 1.1e-6, 2.1e-6) == pytest.approx(-3.2, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_drift_is_the_worst_hold_in_either_order(order):
+    staircase = held.Staircase(2, hold=2e-6)
+    time, value = settling(staircase, [0.5, 0.9])
+    slow = 0.0 * time
+    slopes = [3e-3, 1e-3][::order]
+    for index, slope in enumerate(slopes):
+        start = 0.0 if index == 0 else staircase.first + staircase.hold
+        inside = (time > start) & (time <= staircase.first + (index + 1) * staircase.hold)
+        slow[inside] = slope * (time[inside] - start)
+    _, drift = held.levels(time, value + slow, staircase)
+    assert drift == pytest.approx(3e-3 * staircase.window, rel=1e-6)
+
+
+def test_held_record_missing_short_or_garbled_fails():
+    staircase = held.Staircase(3, hold=2e-6)
+    time, value = settling(staircase, [0.5, 0.9, 1.3])
+    with pytest.raises(BenchError, match="not the staircase"):
+        held.levels(time[:-20], value[:-20], staircase)
+    with pytest.raises(BenchError, match="does not rise"):
+        held.levels(time[::-1], value[::-1], staircase)
+    garbled = value.copy()
+    garbled[7] = math.nan
+    with pytest.raises(BenchError, match="not finite"):
+        held.levels(time, garbled, staircase)
+    with pytest.raises(BenchError, match="matching"):
+        held.levels(time, value[1:], staircase)
+    sparse = np.array([0.0, 5e-6, 9e-6, 1e-5])
+    with pytest.raises(BenchError, match="fewer than three"):
+        held.levels(sparse, sparse, staircase)
+    with pytest.raises(BenchError, match="two windows"):
+        held.Staircase(3, hold=300e-9)
+
+
+def test_staircase_source():
+    staircase = held.Staircase(3, hold=2e-6, first=4e-6)
+    assert staircase.stop == pytest.approx(10e-6)
+    assert staircase.pwl([0.25, 0.45, -0.1]) == "pwl(0 0.25 6e-06 0.25 6.005e-06 0.45 8e-06 0.45 8.005e-06 -0.1)"
+    with pytest.raises(BenchError, match="2 levels"):
+        staircase.pwl([0.25, 0.45])
+
+
+def test_staircase_held_through_ngspice(tmp_path):
+    """The staircase source, the tolerance switch of the held decks and the averaging, on an RC."""
+    staircase = held.Staircase(3, hold=1e-6)
+    deck = (f"* staircase\n.option method=gear\n.tran 50n {staircase.stop:.9g}\nV1 a 0 {staircase.pwl([0.5, 0.9, 1.3])}\n"
+            f"R1 a b 1k\nC1 b 0 20p\n.control\nsave v(b)\n{decks.TIGHT_RUN}let points = length(time)\n"
+            f"echo \"points = $&points\"\nwrdata held.txt v(b)\n.endc\n.end\n")
+    spice.write_init(tmp_path)
+    tight = spice.run(tmp_path, "tight", deck)["points"]
+    record = spice.table(tmp_path / "held.txt", 1)
+    found, drift = held.levels(record[:, 0], record[:, 1], staircase)
+    assert found == pytest.approx([0.5, 0.9, 1.3], abs=1e-8)
+    assert drift < 1e-8
+    loose = spice.run(tmp_path, "loose", deck.replace("option reltol=1e-6\n", ""))["points"]
+    assert tight > 1.2 * loose
+
+
+def test_trim_code_bits_and_the_closed_loop_pins():
+    assert decks.code_bits(5) == [1, 0, 0, 1, 0, 1]
+    assert decks.code_bits(-16) == [0, 1, 0, 0, 0, 0]
+    assert decks.code_bits(0) == [0, 0, 0, 0, 0, 0]
+    with pytest.raises(BenchError, match="outside"):
+        decks.code_bits(32)
+    staircase = held.Staircase(3, hold=2e-6)
+    deck = decks.closed_loop("/kit/header.spice", "/run/core.spice", [], 1.8, [(0.25, 0), (0.45, 1), (0.45, -2)], staircase)
+    pins = {line.split()[1]: line for line in deck.splitlines() if line.startswith("Vtrim")}
+    assert pins["trim5"].endswith(staircase.pwl([0, 1.8, 0]))
+    assert pins["trim0"].endswith(staircase.pwl([0, 1.8, 0]))
+    assert pins["trim1"].endswith(staircase.pwl([0, 0, 1.8]))
+    assert f"Vin vin 0 {staircase.pwl([0.25, 0.45, 0.45])}" in deck
+
+
+def test_transconductance_with_its_sign():
+    assert fit.transconductance(0.18e-6, -0.18e-6, 1e-3) == pytest.approx(180e-6)
+    assert fit.transconductance(-0.18e-6, 0.18e-6, 1e-3) == pytest.approx(-180e-6)
+    with pytest.raises(BenchError, match="not positive"):
+        fit.transconductance(0.18e-6, -0.18e-6, 0)
+    with pytest.raises(BenchError, match="numbers"):
+        fit.transconductance(math.nan, -0.18e-6, 1e-3)
+
+
+def test_drift_over_the_limit_fails():
+    assert bench.check_drift("closed_loop", 0.5 * bench.DRIFT) == 0.5 * bench.DRIFT
+    with pytest.raises(BenchError, match="closed_loop"):
+        bench.check_drift("closed_loop", 2 * bench.DRIFT)
+    with pytest.raises(BenchError, match="first_stage"):
+        bench.check_drift("first_stage", math.nan)

@@ -40,9 +40,8 @@ def fitted(parameters, offset, part=None):
     """The bench's fit of a part that behaves as the model of part (default: parameters) with this offset,
     and the distance that the fitted model gives back."""
     vout = transfer(part or parameters, offset, LEVELS)
-    gain, distance = end_points(LEVELS, vout)
-    sweep = (LEVELS, LEVELS - DIVIDER * vout, vout)
-    coefficients, degree, residual = fit.offset_against_level(parameters, LEVELS, distance, gain, sweep)
+    distance = end_points(LEVELS, vout)[1]
+    coefficients, degree, residual = fit.offset_against_level(parameters, LEVELS, vout, LEVELS - DIVIDER * vout)
     polynomial = np.polynomial.Polynomial(coefficients)
     model = transfer(parameters, lambda vin: polynomial(vin - parameters["vcm_mid"]), LEVELS)
     return distance, end_points(LEVELS, model)[1], degree, residual
@@ -96,16 +95,23 @@ def test_a_cubic_is_found_at_degree_three_with_its_coefficients():
     assert coefficients == pytest.approx([-1e-3, 250e-6, -700e-6, 2.5e-3, 0, 0, 0], abs=1e-12)
 
 
-def test_the_constant_comes_from_the_dc_sweep():
+def test_a_straight_offset_comes_back_with_its_constant_and_sign():
+    vout = transfer(FLAT, lambda vin: -1.1e-3 + 300e-6 * (vin - 0.45), LEVELS)
+    coefficients, degree, residual = fit.offset_against_level(FLAT, LEVELS, vout, LEVELS - DIVIDER * vout)
+    assert degree == fit.MIN_DEGREE and residual < 1e-12
+    assert coefficients == pytest.approx([-1.1e-3, 300e-6, 0, 0, 0, 0, 0], abs=1e-12)
+
+
+def test_settled_levels_that_do_not_match_fail():
     vout = transfer(OWN, knee(1e-3), LEVELS)
-    gain, distance = end_points(LEVELS, vout)
-    sweep = np.linspace(0.25, 0.65, 81)
-    placed = fit.transfer_levels(LEVELS, distance, gain, sweep, transfer(OWN, knee(1e-3), sweep) + 20e-6)
-    assert placed - vout == pytest.approx(np.full(len(LEVELS), 20e-6), abs=1e-7)
-    with pytest.raises(BenchError, match="does not cover"):
-        fit.transfer_levels(LEVELS, distance, gain, sweep[10:], vout[10:])
-    with pytest.raises(BenchError, match="gain"):
-        fit.transfer_levels(LEVELS, distance, math.nan, sweep, vout)
+    vid = LEVELS - DIVIDER * vout
+    with pytest.raises(BenchError, match="input difference"):
+        fit.offset_against_level(OWN, LEVELS, vout, vid[1:])
+    vid[5] = math.nan
+    with pytest.raises(BenchError, match="input difference"):
+        fit.offset_against_level(OWN, LEVELS, vout, vid)
+    with pytest.raises(BenchError, match="matching"):
+        fit.offset_against_level(OWN, LEVELS, vout[1:], vid[1:])
 
 
 def test_ill_conditioned_or_garbled_levels_fail():
@@ -122,15 +128,6 @@ def test_ill_conditioned_or_garbled_levels_fail():
         fit.offset_polynomial(LEVELS[::-1], y, 0.45)
     with pytest.raises(BenchError, match="matching"):
         fit.offset_polynomial(LEVELS, y[1:], 0.45)
-
-
-def test_divider_slope_and_a_bent_divider():
-    vout = np.linspace(0.5, 1.3, 41)
-    assert fit.divider(vout, 0.5 * vout + 1e-9) == pytest.approx((0.5, 1e-9), abs=1e-12)
-    with pytest.raises(BenchError, match="not a divider"):
-        fit.divider(vout, 0.5 * vout + 1e-4 * (vout - 0.9) ** 2)
-    with pytest.raises(BenchError, match="not a divider"):
-        fit.divider(vout, 2 * vout)
 
 
 def write_distance(path, rows, header="vin               distance_uv"):
