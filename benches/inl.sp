@@ -41,7 +41,9 @@ alter @vin[pwl] = [ $points ]
 * The parked operating point fails gmin and source stepping at reltol 1e-6 at some cold, low-supply
 * crossings, so it is solved at the default tolerance and the run pauses at its second time point,
 * long before the release, to tighten reltol for the rest. Only run and resume share the task that
-* the option command sets, so the stop time is on the .tran line and not on a tran command.
+* the option command sets, so the stop time is on the .tran line and not on a tran command. Where the
+* operating point took gmin stepping, ngspice reports the pause as "Too many iterations without
+* convergence", a message left over from the stepping.
 stop after 2
 run
 option reltol=1e-6
