@@ -161,7 +161,7 @@ def fit_parameters(folder, header, netlist, cells, vdd, inl_deck):
     holds = [(level, sign * DIFFERENCE, o1) for level, o1 in zip(LEVELS, code_o1[:len(LEVELS)]) for sign in (-1, 1)]
     (current,), (drift,) = held_run(folder, "first_stage", decks.first_stage(header, netlist, cells, holds, FIRST_STAGE), FIRST_STAGE, 1)
     gm1 = [fit.transconductance(low, high, DIFFERENCE) for low, high in zip(current[0::2], current[1::2])]
-    first_drift = check_drift("first_stage", drift / min(gm1))
+    first_drift = check_drift("first_stage", drift / np.min(np.abs(gm1)))
     gm1_k1, gm1_k2 = fit.quadratic(LEVELS, gm1, LEVELS[1])
 
     # gain against output level at a fixed input level: the integrator's leak conductance goes as 1/A
