@@ -1,7 +1,8 @@
 * inl_ramp: the inl bench's transfer taken from a slow input ramp instead of settled levels
 .include cells/romad_amp.spice
 .include cells/romad.spice
-.option reltol=1e-6 method=gear
+.option method=gear
+.tran 20n 424u 0 200n
 
 Vdd vdd 0 {vdd}
 Vin vin_src 0 pwl(0 0.24 4u 0.24 424u 0.66)
@@ -19,7 +20,17 @@ Cs vout 0 4p
 
 .control
 save v(vin) v(vout)
-tran 20n 424u 0 200n
+
+* operating point at the default tolerance, the ramp at reltol 1e-6, as in the inl deck
+stop after 2
+run
+option reltol=1e-6
+resume
+let t_end = time[length(time) - 1]
+if abs(t_end - 424u) > 1n
+  echo "inl_ramp: the run ends at $&t_end s, not at the end of the ramp"
+  quit 1
+end
 
 * 1 mV/us: the loop's lag is a constant delay, which the end-point line takes out
 let levels = 41
