@@ -75,13 +75,13 @@ XWc2 s2 vss sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 * the normal range the devices that reach o1 sit with their gates at a rail and leak pA.
 
 * o1 floor
-* Above the range the tail pulls o1 towards vss, and M5's gate and Cc took most of the recovery
-* to recharge. The floor holds o1 50 to 110 mV under vbn instead.
+* Above the range the mirror pulls o1 to vss, and recharging M5's gate and Cc from there took
+* most of the recovery. The floor holds o1 50 to 110 mV under vbn instead.
 * reference, 0.2 to 0.3 uA
 XFr floor vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sense at M5's length, three to five times the reference at o1 = vbn
 XFs floor o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* diode into o1; narrow, so the follower runs at 300 to 450 times its current
+* diode into o1, narrow so that the follower runs at 300 to 450 times its current
 XFd floor floor o1 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Off while hold is high, so the floor leaves the o1 precharge alone during a wake. It also cuts
 * the short follower's drain leakage, which was 170 nA at ff_hot in power-down at half this width.
@@ -90,8 +90,9 @@ XFsw floor_drain hold vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 
 XFf floor_drain floor o1 vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 
 * o1 ceiling
-* Below the range M5 goes into triode and o1 rises about 100 mV over vbn. The ceiling holds it
-* 40 to 65 mV over vbn, clear of the 10 mV that a falling step and the 45 mV that a wake reach.
+* Below the range M5 goes into triode and o1 rises 100 to 120 mV over vbn. The ceiling holds it
+* 40 to 65 mV over vbn, clear of the 10 mV that a falling step reaches and of the 40 mV after a
+* wake release at ss_cold.
 * reference, 2.4 to 3.3 times the sense current at o1 = vbn
 XGr ceiling vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XGd ceiling ceiling vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -100,22 +101,23 @@ XGs ceiling o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1.5 ad=1.16 as=1.16 pd=
 XGm ceiling_gate ceiling vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGn ceiling_gate ceiling_gate vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * With a diode alone, ceiling_gate decays for microseconds after the ceiling lets go and the sink
-* keeps pulling o1; the bleed empties it.
+* keeps pulling o1. The bleed empties it.
 XGb ceiling_gate vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGo o1 ceiling_gate vss vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
 * vout ceiling
-* With vout on the rail M6 is in triode, and its gate charge kicks vbp by 13 mV as vout leaves;
-* the bias then takes 250 ns to settle at ss_cold. The ceiling sinks M6's current once vout is
-* 110 to 190 mV under vdd, so M6 stays in saturation.
-* local copy of vbp, 1 uA, so the sense's gate does not load the bias during a wake
+* With vout on the rail M6 is in triode, and its channel charge kicks vbp by 13 mV as vout leaves
+* the rail. The bias took 250 ns to settle from that at ss_cold. The ceiling sinks M6's current
+* once vout is 110 to 190 mV under vdd, so M6 stays in saturation.
+* Local copy of vbp at 1 uA for the sense's gate. With the sense on vbp itself, its gate slowed
+* the bias start and the wake at ss_cold by 130 ns.
 XKg rail_ref rail_ref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKb rail_ref vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=1.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * sense from vout, under 0.25 uA at 1.3 V with a 1.62 V supply
 XKs rail rail_ref out vdd sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 * reference, 0.85 to 1.75 uA, above that leak at every corner
 XKr rail vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* sink, up to 350 uA; a width ratio of 30, about 60 in current at the sink's higher drain voltage
+* sink, up to 200 uA with M5 at the floor, 30 times the diode's width and about 60 times its current
 XKd rail rail vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKo out rail vss vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 
