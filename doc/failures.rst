@@ -355,3 +355,54 @@ The higher density of M5 lifted o1 by about 10 mV and brought x to 4 mV above o1
 narrower mirror of attempt 3 sets it back to 10 mV. Two routes that the design review's runs
 had already closed (sources of commit 8cbaeba, not repeated here): M5 narrower at the same current
 cost the DC gain and the Rz rows, and M5 wider with its current barely moved the second pole.
+
+Recovery from an input outside the range
+----------------------------------------
+
+With the input held at vss or vdd for 2 us and then stepped back to mid-scale (overload bench),
+the output took up to 629 ns to come within 160 uV of its final value at ss_cold (403 ns at tt)
+on the sizes of the entry above, against the 400 ns of one acquisition. Above the range the tail
+pulls o1 to vss, and M5's 7.9 pF of gate and Cc are then recharged from the tail's 30 uA before
+the output can slew. vout sits on the rail meanwhile, M6 is in triode, and as vout leaves the rail
+M6's gate charge kicks vbp by 13 mV, which the bias takes about 250 ns to settle at ss_cold.
+Below the range M5 goes into triode and o1 rises about 100 mV over its normal level.
+
+Ideas were first tried on the overload bench at ss_cold alone, with ideal clamps in a throw-away
+copy: a floor under o1 alone gave 468 ns, a ceiling on vout alone 478 ns, both together 314 ns,
+and a stiff vbp alone 528 ns. A clamp from vout into o1, sensed from vbp, oscillated and left a
+slow tail (734 to 848 ns), and was dropped. One attempt was then made with the kit's devices in
+romad_pd, where vbn and hold are at hand, and kept. Each clamp compares a sensed current with a
+copy of the bias and acts only past it, so over the normal range it leaks under 0.14 nA into o1:
+
+- an o1 floor, which holds o1 50 to 110 mV under vbn above the range, through a follower that hold
+  switches off during the wake (at half its width and without the switch the follower leaked
+  170 nA at ff_hot in power-down);
+- an o1 ceiling, which holds o1 40 to 65 mV over vbn below the range;
+- a vout ceiling, which sinks M6's current once vout is 110 to 190 mV under vdd, so M6 stays in
+  saturation and vbp is not kicked. Its sense has a local copy of vbp, because with its gate on
+  vbp itself the wake at ss_cold took 130 ns longer.
+
+Minimum-width mirror diodes in a first cut gave current ratios near 2000, and the clamps
+oscillated. Recovery is now at most 381 ns (ss_cold) at every corner and crossing, and every
+other row moved little: the DC gain fell by 0.4 to 0.5 dB at the hot 1.62 V crossings (not at fs,
+1.62 V, 85 C, where it is least), the function error rose by up to 6 uV and the wake by up to
+19 ns. The clamps need about 0.5 us of overload to engage: after only 0.4 us at vdd the recovery
+at ss_cold is 427 ns (564 ns without the clamps).
+
+Operating point of the tight-tolerance decks
+--------------------------------------------
+
+The inl deck ran with reltol 1e-6 from its first line. At ff, 1.62 V, -40 C with low passives the
+operating point of the parked driver then failed gmin and source stepping and ngspice fell back to
+a transient operating point; CI's own run at sf, 1.98 V, -40 C fell back the same way, and ss_cold
+was saved by source stepping. The deck still printed a figure (8.8 uV there), but the model bench,
+which refuses a transient operating point, could make no model at that crossing. The deck now
+solves the operating point at the default tolerance, stops at its second time point, long before
+the pd release, sets reltol 1e-6 and resumes. The option command reaches the transient only
+between run and resume, so the deck's stop time stands on a .tran line. The tight tolerance
+applies to the measurement: the transient takes 6935 time points against 4869 at the default
+tolerance (tt, sources of commit 8cbaeba), and at tt and ff_hot the inl figure is the old deck's
+to the last digit. Where the old operating point had taken source stepping or the transient
+fallback, the levels sat 0.15 to 0.33 uV higher than from a clean start. The model bench's held-level decks and the slow
+ramp deck take the same sequence, and the model bench has no DC sweep or operating-point figure
+left.
