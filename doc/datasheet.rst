@@ -16,7 +16,7 @@ extracted from that drawing. The other four blocks are schematic.
 .. image:: romad_core.png
    :width: 320
 
-The drawn romad_core, 75.7 by 88.4 um, rendered from its GDS by ``make picture``.
+The drawn romad_core, 75.7 by 83.4 um, rendered from its GDS by ``make picture``.
 
 Pins
 ----
@@ -94,7 +94,7 @@ Electrical characteristics
 --------------------------
 
 The table is generated from the values that ``make check`` leaves (``signoff run`` on the three
-configurations), here the CI run (``make check`` in a fresh clone) of the sources at commit f136807. Each row is defined
+configurations), here the CI run (``make check`` in a fresh clone) of the sources at commit 15e4a30. Each row is defined
 by its ``about`` text in signoff/romad.limits.toml, signoff/romad.toml and signoff/romad_core.toml.
 
 Min and max are taken over tt, ss_cold and ff_hot, or over the mismatch samples where a row has
@@ -112,7 +112,12 @@ row for the trimmed offset drift misses after four recorded attempts (Design fai
 drift). Both stand in signoff/pending, with the stretch row that prints the noise at the
 crossings. The PSRR stretch row, taken at the worst of vin 0.25, 0.45 and 0.65 V, is met at the
 three corners and at every crossing since the first stage was balanced and the well replica
-matched to the new pair's well (42.4 dB at worst, sf, 1.98 V, -40 C).
+matched to the new pair's well (40.3 dB at worst, ss, 1.62 V, -40 C, low passives).
+
+The project's rows phase_margin_budget (58 deg) and settle_time_budget (360 ns) keep room over the
+specification's phase margin and settling for the wiring of the blocks still to be drawn, and
+overload_recovery holds the recovery from an input at vss or vdd, stepped back to mid-scale after
+2 us, to one acquisition (400 ns). All three are met at every corner and crossing.
 
 Crossings
 ---------
@@ -156,11 +161,12 @@ vout minus its end-point line against vin at tt, ss_cold and ff_hot (upper panel
 fs_hot_low crossing (lower panel), with the limit shaded. The runs are ``signoff sim
 signoff/romad.toml inl --corner C -j 1 --out build/plots/inl_C`` for C = tt, ss_cold and ff_hot and
 ``signoff sim signoff/romad_crossings.toml inl --corner fs_hot_low -j 1 --out
-build/plots/inl_fs_hot_low`` (``make plots``), on the sources of commit f136807 with romad_core
-extracted. fs_hot_low is the crossing where the transfer bowed most before the first stage was
-balanced, and it is still the worst crossing (83.3 uV).
+build/plots/inl_fs_hot_low`` (``make plots``), on the sources of commit 151fa39 (the circuit of
+commit 15e4a30) with romad_core extracted. fs_hot_low is the crossing where the transfer bowed
+most before the first stage was balanced (28.1 uV now); the worst crossing is now ss, 1.62 V,
+-40 C, low passives (28.9 uV).
 
-The first stage is balanced (x within 9 to 30 mV of o1 at every corner and crossing), so both
+The first stage is balanced (x within 24 mV of o1 at every corner and crossing), so both
 pair devices keep their V_SD over the input range. Before the balance the same bench gave 447 uV
 at ff_hot and 4578 uV at fs_hot_low (Runs outside CI, Balance of the first stage).
 
@@ -173,7 +179,7 @@ vss and o1 at the gate voltage of M5 until the release timer fires. The clamps t
 together, and vout rises once to its final value. The converter must not sample before 2 us after
 pd falls.
 
-The times below are from the wake bench of the same CI run (sources of commit f136807),
+The times below are from the wake bench of the same CI run (sources of commit 15e4a30),
 with the bias current taken from the voltage on Rs.
 
 .. list-table::
@@ -184,25 +190,30 @@ with the bias current taken from the voltage on Rs.
      - ss_cold (ns)
      - ff_hot (ns)
    * - bias within 5% of its final current
-     - 636
-     - 893
-     - 488
+     - 663
+     - 925
+     - 543
    * - release of the clamps on x, o1 and vout
-     - 711
-     - 1031
-     - 511
+     - 725
+     - 1052
+     - 524
    * - vout within 160 uV of final, vin 0.25 V
-     - 1058
-     - 1430
-     - 856
+     - 991
+     - 1424
+     - 805
    * - vout within 160 uV of final, vin 0.65 V
-     - 1144
-     - 1576
-     - 910
+     - 1088
+     - 1511
+     - 856
    * - converter may sample
      - 2000
      - 2000
      - 2000
+
+At ff_hot the bias is within 4.5% of its final current at the release, and the release itself
+moves it back over 5% for 19 ns, so the bias time there reads after the release. The larger M6
+of the margins loads vbp more and slowed the bias (488 ns at ff_hot before); the release timer is
+re-sized when romad_pd is drawn.
 
 A pd pulse of any length discharges the timer and parks the bias, so a new wake always starts from
 the same state. The rows park_time, wake_after_pulse and wake_after_rewake (mode bench) give the
@@ -226,8 +237,8 @@ trim5 gives the sign and trim4 to trim0 the magnitude, from 0 to 31.
    * - all low
      - code zero, no correction
 
-One code moves the input-referred offset by 349 to 363 uV, and the full 31 codes by at least
-10.68 mV in the weaker sign (``signoff sim signoff/romad.toml trim --corner tt --samples 30
+One code moves the input-referred offset by 323 to 373 uV, and the full 31 codes by at least
+10.53 mV in the weaker sign (``signoff sim signoff/romad.toml trim --corner tt --samples 30
 --out build/plots/trim_tt``, 30 samples). The production procedure is the one in Production trim,
 How it works:
 
@@ -240,8 +251,8 @@ How it works:
 4. Measure the codes one step either side of the result and keep the code with the smallest
    magnitude of Vos.
 
-A part takes 10 to 12 steps. For example, sample 3 of that run, with -2.47 mV at code zero, tries
-+16, +8, +4, +6 and +7, keeps +7 (-21 uV), and finds +6 (-365 uV) and +8 (+351 uV) worse. ``python3 -m
+A part takes 10 to 12 steps. For example, sample 14 of that run, with -2.09 mV at code zero,
+tries +16, +8, +4, +6 and +5, and keeps +6 (+2.7 uV), against +5 (-337 uV) and +4 (-698 uV). ``python3 -m
 romad_trim`` runs this procedure on one part in ngspice, and signoff runs it as the trim bench on
 every mismatch sample, which gives the rows offset_sigma, trimmed_offset and trim_range.
 
@@ -284,7 +295,7 @@ The output noise density at mid-scale at tt, whose integral to 1 GHz is the nois
 .. image:: plots/model.png
 
 The settle bench's stimulus through the Verilog-A model and through the transistors at tt, and
-their difference. The model settles in 260.2 ns against 261.5 ns (row model_agreement).
+their difference. The model settles in 291.3 ns against 267.8 ns (row model_agreement).
 
 Behavioural model and distortion
 --------------------------------
@@ -298,7 +309,7 @@ into its run folder. The README lists the parameters and where each comes from.
 
 A 10 kHz sine over the whole output range at gain 2 into 4 pF gives the following. The model's
 figures at the three corners are from the CI run, the transistor check at tt and fs_hot_low from
-``make distortion`` (Runs outside CI), both on the sources of commit f136807. The model runs 16
+``make distortion`` (Runs outside CI), both on the sources of commit 15e4a30. The model runs 16
 periods, the transistors 4 as its check.
 
 .. list-table::
@@ -310,21 +321,21 @@ periods, the transistors 4 as its check.
      - ff_hot
      - fs_hot_low
    * - THD, model (dB)
-     - -90.0
-     - -85.1
-     - -91.7
-     - -79.7
+     - -89.9
+     - -84.7
+     - -93.5
+     - -87.2
    * - THD, transistors (dB)
      - -93.2
      -
      -
-     - -79.8
+     - -87.5
    * - SFDR, transistors (dB)
      - 93.3
      -
      -
-     - 80.0
+     - 87.7
 
 The second harmonic dominates. It comes from what is left of the offset's dependence on the input
-level, at most 83 uV of bow at fs_hot_low, so the driver holds better than 12-bit distortion
+level, at most 29 uV of bow at any crossing, so the driver holds better than 12-bit distortion
 (-74 dB) at every corner and at that crossing.

@@ -391,3 +391,74 @@ drawing of the other leaves and are not covered here.
      - Model bench: thd_db -90.0, -85.1 and -91.7 dB; make distortion: model -79.7 against
        transistors -79.8 dB at fs, 1.62 V, 85 C and -90.0 against -93.2 dB at tt; before the
        balance -45.8 / -45.7 dB there with the knee followed to 8.7 uV. Fixed.
+
+Review of the balanced core
+---------------------------
+
+The balanced core was run at further crossings, with an overload deck, at tight tolerance at the
+cold crossings and with a per-device noise analysis. Stage 2, the bias, the divider and the
+power-down block were still undrawn. Figures after the fix are from the CI run of commit 15e4a30,
+extracted core, unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - case
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - B1
+     - phase margin 55.3 deg at ss, 1.62 V, -40 C, low passives, with Rz gm5 at vin 0.65 V under
+       its row (1.094), and settling 376 ns at ss, 1.62 V, 85 C, high passives; the wiring of
+       stage 2 and the macro would take the margin under the row
+     - serious
+     - M6 at 240 uA through the same M5, with M1, M2 and the o1 replica at M5's new density, Rz as
+       13 strings of two units, Cc 2.5 pF, Cf 0.6 pF and the mirror at W = 160 um (Design
+       failures, Phase margin and settling with room for the wiring). The three crossings run in
+       CI, and project rows hold the phase margin at 58 deg and the settling at 360 ns.
+     - Loop and settle benches at the three corners and twelve crossings: phase margin at least
+       61.4 deg (ss, 1.62 V, -40 C, low passives), settling at most 322 ns (ff, 1.98 V, -40 C,
+       high passives), DC gain at least 68.46 dB (fs, 1.62 V, 85 C), Rz gm5 1.149 to 1.433,
+       supply 294.2 uA at tt (Runs outside CI, Margins at every corner and crossing). Fixed. At
+       ss, 1.62 V, -40 C, low passives the settling's second lobe peaks near 150 uV against the
+       160 uV band, so about 0.3 pF more on o1, z or out moves that settling from 257 to about
+       306 ns; the drawing of stage 2 must be judged against it.
+   * - B2
+     - an input held at 0.9 V and stepped back to mid-scale took 586 ns to settle at ss_cold
+       (overload bench later: 629 ns from vdd), more than one acquisition
+     - serious for a multiplexed converter
+     - Three clamps in romad_pd, each a sensed current against a copy of the bias: a floor and a
+       ceiling on o1 and a ceiling on vout that keeps M6 out of triode (Design failures, Recovery
+       from an input outside the range). They leak under 0.14 nA into o1 over the normal range.
+       The overload bench runs at every corner and crossing with a 400 ns project row.
+     - Overload bench: at most 380.9 ns (ss_cold), 282.6 ns at tt; inl, loop and settle rows
+       within 0.5 dB and a few uV or ns of the figures without the clamps. Fixed.
+   * - B3
+     - the inl deck at reltol 1e-6 loses its operating point at ff, 1.62 V, -40 C, low passives
+       and at sf, 1.98 V, -40 C and falls back to a transient op; the model bench refuses the run
+     - serious for the model at a crossing
+     - The deck solves the operating point at the default tolerance and tightens reltol for the
+       transient only; the model bench takes its static figures from levels held in transients
+       after a pd release and uses no DC sweep (Design failures, Operating point of the
+       tight-tolerance decks).
+     - inl bench at every corner and crossing, and no run.log of the CI run with "Transient op
+       started"; the model bench at the three new crossings (sources of commit 151fa39, the
+       circuit of the CI run), with no transient op: settle_error_pct -2.5, 7.7 and 4.7%, trim
+       step 311, 330 and 416 uV, THD -85.6, -88.4 and -88.5 dB (ss and ff at 1.62 V, -40 C, low
+       passives; ss at 1.62 V, 85 C, high passives). Fixed.
+   * - B4
+     - the noise shares name the core and the divider only, a third of the power unnamed
+     - minor
+     - benches/noise_shares.py names the bias, the core by device type, stage 2, power-down, the
+       divider and the bench's source, and fails when their powers miss the total by 1%.
+     - Noise bench at every corner and crossing; tests/test_noise_shares.py with a known case, a
+       sum that misses, unplaceable names and garbled files. Fixed.
+   * - B5
+     - the noise row has no route at this architecture: 0.3% flicker, the rest thermal in the
+       loop's band and spread over every block
+     - for the record
+     - None now; the row stays pending with its four attempts. The margins took it from 236.8 to
+       223.7 uV at ff_hot through gm5 alone.
+     - Noise bench: 185.8, 150.1 and 223.7 uV; crossings 151.2 to 222.8 uV. Still open and listed.

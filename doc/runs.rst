@@ -128,14 +128,285 @@ where it is least. The tail's V_SD at ss_cold fell by 17 mV with the pair's high
 well replica was matched to the new well (Design failures, Balance of the first stage), and the
 supply rejection now clears 40 dB at every crossing, where fs, 1.62 V, 85 C gave 37.5 dB before.
 
+Margins at every corner and crossing
+------------------------------------
+
+Three crossings joined CI where a block nearly stopped: ss and ff at 1.62 V, -40 C with low
+passives and ss at 1.62 V, 85 C with high passives. Their rows were first run on the sources of
+commit 8cbaeba (``signoff sim`` of every bench of signoff/romad_crossings.toml at the three, extracted
+core), before any change; the second figure of each cell is the CI run of commit 15e4a30, after
+the margins were restored (Design failures, Phase margin and settling with room for the wiring,
+and Recovery from an input outside the range). Before, Rz gm5 at vin 0.65 V missed its row at
+ss, 1.62 V, -40 C, low passives, and the phase margin there was 0.3 deg over its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss, 1.62 V, -40 C, low passives
+     - ff, 1.62 V, -40 C, low passives
+     - ss, 1.62 V, 85 C, high passives
+   * - phase_margin (deg)
+     - 55.3 / 61.4
+     - 56.5 / 62.5
+     - 63.7 / 69.1
+   * - settle_time (ns)
+     - 341 / 281
+     - 339 / 258
+     - 376 / 320
+   * - dc_gain (dB)
+     - 70.25 / 70.99
+     - 69.70 / 70.44
+     - 70.65 / 70.94
+   * - rz_gm5_low
+     - 1.230 / 1.267
+     - 1.250 / 1.286
+     - 1.274 / 1.300
+   * - rz_gm5_high
+     - 1.094 / 1.149
+     - 1.111 / 1.165
+     - 1.158 / 1.199
+   * - function (uV)
+     - 44.6 / 33.1
+     - 34.7 / 22.5
+     - 47.5 / 19.9
+   * - wake_time (ns)
+     - 1334 / 1341
+     - 1147 / 1069
+     - 1501 / 1419
+   * - bias_start (ns)
+     - 835 / 866
+     - 656 / 716
+     - 913 / 946
+   * - vout_overshoot (V)
+     - 0.040 / 0.014
+     - 0.037 / 0.012
+     - 0.010 / 0.000
+   * - vbp_step (mV)
+     - 8.2 / 8.6
+     - 8.4 / 8.8
+     - 8.3 / 8.7
+   * - bias_overshoot_wake (%)
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+     - 0.0 / 0.0
+   * - bias_overshoot_start (%)
+     - 0.17 / 0.12
+     - 0.16 / 0.11
+     - 0.17 / 0.13
+   * - psrr_1mhz (dB)
+     - 40.4 / 40.3
+     - 46.5 / 46.3
+     - 53.8 / 57.9
+   * - inl (uV)
+     - 23.7 / 28.9
+     - 8.8 / 5.3
+     - 4.5 / 2.8
+   * - pair_headroom (V)
+     - 0.627 / 0.623
+     - 0.525 / 0.520
+     - 0.548 / 0.541
+   * - tail_headroom (V)
+     - 0.143 / 0.141
+     - 0.271 / 0.269
+     - 0.306 / 0.304
+   * - noise (uV)
+     - 184.8 / 174.2
+     - 186.9 / 176.4
+     - 200.7 / 190.6
+
+The same figures at every corner and crossing. Before is ``signoff sim`` of the loop, settle,
+noise and inl benches on the sources of commit 8cbaeba and of the overload bench (which came
+later) on the same cells; after is the CI run of commit 15e4a30. The supply current at tt went
+from 227.8 to 294.2 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase margin (deg)
+     - crossover (MHz)
+     - settling (ns)
+     - DC gain (dB)
+     - Rz gm5, vin 0.25 V
+     - Rz gm5, vin 0.65 V
+     - overload recovery (ns)
+     - noise (uV)
+     - inl (uV)
+   * - tt
+     - 60.5 / 66.2
+     - 4.55 / 4.64
+     - 334 / 268
+     - 71.72 / 72.52
+     - 1.325 / 1.353
+     - 1.207 / 1.253
+     - 497 / 283
+     - 196.2 / 185.8
+     - 4.6 / 1.8
+   * - ss_cold
+     - 63.6 / 69.2
+     - 3.96 / 4.06
+     - 367 / 315
+     - 70.64 / 71.36
+     - 1.242 / 1.282
+     - 1.106 / 1.163
+     - 592 / 381
+     - 158.4 / 150.1
+     - 8.8 / 11.2
+   * - ff_hot
+     - 56.3 / 62.1
+     - 5.38 / 5.46
+     - 313 / 248
+     - 71.40 / 72.06
+     - 1.353 / 1.372
+     - 1.251 / 1.287
+     - 457 / 273
+     - 236.8 / 223.7
+     - 13.4 / 3.3
+   * - sf, 1.62 V, 85 C
+     - 60.2 / 65.8
+     - 4.27 / 4.34
+     - 365 / 288
+     - 70.29 / 70.53
+     - 1.274 / 1.299
+     - 1.158 / 1.198
+     - 488 / 300
+     - 215.3 / 204.1
+     - 1.4 / 4.4
+   * - fs, 1.62 V, 85 C
+     - 60.7 / 66.3
+     - 4.03 / 4.07
+     - 335 / 298
+     - 68.32 / 68.46
+     - 1.271 / 1.295
+     - 1.155 / 1.195
+     - 502 / 304
+     - 219.1 / 207.7
+     - 83.3 / 28.1
+   * - ss, 1.62 V, 85 C
+     - 60.0 / 65.6
+     - 4.25 / 4.32
+     - 368 / 290
+     - 70.43 / 70.68
+     - 1.265 / 1.289
+     - 1.150 / 1.190
+     - 502 / 299
+     - 216.4 / 205.1
+     - 4.3 / 4.3
+   * - ss, 1.62 V, 85 C, low passives
+     - 55.9 / 61.7
+     - 5.11 / 5.20
+     - 339 / 265
+     - 70.12 / 70.29
+     - 1.253 / 1.274
+     - 1.140 / 1.178
+     - 477 / 290
+     - 235.6 / 222.8
+     - 2.6 / 6.8
+   * - ff, 1.62 V, 85 C
+     - 60.8 / 66.4
+     - 4.12 / 4.17
+     - 333 / 292
+     - 69.83 / 70.01
+     - 1.281 / 1.305
+     - 1.163 / 1.204
+     - 487 / 298
+     - 217.8 / 206.5
+     - 23.2 / 9.8
+   * - ff, 1.98 V, -40 C, high passives
+     - 64.2 / 69.8
+     - 4.38 / 4.49
+     - 322 / 322
+     - 71.66 / 72.41
+     - 1.395 / 1.433
+     - 1.263 / 1.318
+     - 503 / 377
+     - 159.7 / 151.2
+     - 5.4 / 3.8
+   * - sf, 1.98 V, -40 C
+     - 59.6 / 65.6
+     - 5.26 / 5.41
+     - 321 / 248
+     - 72.12 / 72.91
+     - 1.382 / 1.419
+     - 1.251 / 1.305
+     - 501 / 287
+     - 169.0 / 159.5
+     - 1.0 / 1.1
+   * - tt, high passives
+     - 64.3 / 69.7
+     - 3.87 / 3.95
+     - 349 / 318
+     - 71.84 / 72.61
+     - 1.334 / 1.364
+     - 1.215 / 1.262
+     - 504 / 374
+     - 182.1 / 172.8
+     - 5.0 / 2.1
+   * - tt, low passives
+     - 56.2 / 62.1
+     - 5.47 / 5.57
+     - 320 / 248
+     - 71.55 / 72.36
+     - 1.313 / 1.338
+     - 1.197 / 1.241
+     - 429 / 276
+     - 213.5 / 201.7
+     - 4.7 / 1.2
+   * - ss, 1.62 V, -40 C, low passives
+     - 55.3 / 61.4
+     - 5.62 / 5.76
+     - 341 / 281
+     - 70.25 / 70.99
+     - 1.230 / 1.267
+     - 1.094 / 1.149
+     - 447 / 298
+     - 184.8 / 174.2
+     - 23.7 / 28.9
+   * - ff, 1.62 V, -40 C, low passives
+     - 56.5 / 62.5
+     - 5.43 / 5.54
+     - 339 / 258
+     - 69.70 / 70.44
+     - 1.250 / 1.286
+     - 1.111 / 1.165
+     - 448 / 289
+     - 186.9 / 176.4
+     - 8.8 / 5.3
+   * - ss, 1.62 V, 85 C, high passives
+     - 63.7 / 69.1
+     - 3.62 / 3.68
+     - 376 / 320
+     - 70.65 / 70.94
+     - 1.274 / 1.300
+     - 1.158 / 1.199
+     - 504 / 366
+     - 200.7 / 190.6
+     - 4.5 / 2.8
+
+The phase margin rose by 5.4 to 6.1 deg everywhere with the crossover nearly unchanged, and the
+settling fell by up to 81 ns, except at ff, 1.98 V, -40 C, high passives, where it is the same:
+the second stage's current and the narrower mirror moved the second pole and the doublet away,
+and the larger Cf put a lead in the feedback factor. The noise fell by 8 to 13 uV with the same
+first stage, because gm5 rose. The bow at fs, 1.62 V, 85 C fell from 83 to 28 uV and rose by
+5 uV at ss, 1.62 V, -40 C, low passives, with x closer to o1 at most corners. The bias start is
+31 to 60 ns slower at the three new crossings, because M6's larger gate on vbp takes more charge,
+and its worst, at ss, 1.62 V, 85 C, went from 891 ns (CI run of commit f136807) to 952.8 ns,
+against the 1000 ns limit. The wake bench's bias time (the last time the current on Rs is 5% off
+its final value) now reads up to 60 ns after the release of the clamps at 9 of the 15 corners
+and crossings: at ff_hot the bias is within 4.5% at the release and the release moves it back
+over 5% for 19 ns. Every wake row is met; the release timer is re-sized when romad_pd is drawn.
+
 Linearity bench against a slow ramp
 -----------------------------------
 
 ``make ramp`` runs benches/inl.sp and benches/inl_ramp.sp at fs, 1.62 V, 85 C, where the
 transfer bowed most. The ramp deck wakes the driver as the inl bench does and then ramps vin from
 0.24 to 0.66 V at 1 mV/us, reading vout where vin crosses each of the 41 levels. On the sources of
-commit f136807 the settled levels give 83.3 uV and the ramp 84.0 uV. Before the balance, the runs of
-Design review (N1) saw 4.6 mV from settled levels and 3.8 mV from a slow ramp there.
+commit 1cfff4a (the margins restored, without the overload clamps) the settled levels give
+27.5 uV and the ramp 28.4 uV; on those of commit f136807, 83.3 and 84.0 uV. Before the balance,
+the runs of Design review (N1) saw 4.6 mV from settled levels and 3.8 mV from a slow ramp there.
+The ramp deck reads vout through meas, which keeps seven digits (1 uV above 1 V).
 
 Mismatch, 300 samples and two further draws
 -------------------------------------------
@@ -224,9 +495,11 @@ into 4 pF) through it for one period to settle and 16 periods on a 50 ns grid, a
 runs the same deck on the transistors, with the extracted core, for one period and then 4 periods.
 romad_model/spectrum.py takes THD (harmonics 2 to 9), SFDR and the second and third harmonics from
 an FFT of each coherent record. It was run at tt and at fs, 1.62 V, 85 C on the sources of commit
-f136807 (README, Distortion, has the table): THD -90.0 dB on the model and -93.2 dB on the
-transistors at tt, -79.7 and -79.8 dB at fs, 1.62 V, 85 C. The model's THD at ss_cold and ff_hot
-(-85.1 and -91.7 dB) is from the CI run, with no transistor record there.
+15e4a30 (README, Distortion, has the table): THD -89.9 dB on the model and -93.2 dB on the
+transistors at tt, -87.2 and -87.5 dB at fs, 1.62 V, 85 C. The model's THD at ss_cold and ff_hot
+(-84.7 and -93.5 dB) is from the CI run of the same commit, with no transistor record there. On
+the sources of commit f136807, before the margins, the same target gave -90.0 / -93.2 dB at tt
+and -79.7 / -79.8 dB at fs, 1.62 V, 85 C.
 
 Before the balance (sources of commit b54ff6b) the same target gave -80.1 / -80.3 dB at tt,
 -87.4 / -91.4 dB at ss_cold, -65.5 / -65.5 dB at ff_hot and -45.8 / -45.7 dB at fs, 1.62 V,
