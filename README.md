@@ -237,7 +237,7 @@ The production trim is `python3 -m romad_trim` (see romad_trim/README.md). The P
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
 | layout/ | the klayout.db script that draws romad_core, and the script that renders its picture |
-| benches/ | plain ngspice decks: function, settle, loop, wake, start, mode, idd, psrr, noise (with noise_shares.py, which groups the output noise into the divider's units and the core's device types), core, inl, and inl_ramp (the ramp check of `make ramp`, outside CI) |
+| benches/ | plain ngspice decks: function, settle, loop, wake, start, mode, idd, psrr, noise (with noise_shares.py, which groups the output noise by block, the core's devices by type, and checks that the shares add up to the total), overload, core, inl, and inl_ramp (the ramp check of `make ramp`, outside CI) |
 | model/ | the Verilog-A model |
 | romad_model/ | the model bench: block runs, parameter fits, model against transistors, and the spectrum of a sine record |
 | romad_trim/ | the production trim procedure |
