@@ -388,8 +388,8 @@ The phase margin rose by 5.4 to 6.1 deg everywhere with the crossover nearly unc
 settling fell by up to 81 ns, except at ff, 1.98 V, -40 C, high passives, where it is the same:
 the second stage's current and the narrower mirror moved the second pole and the doublet away,
 and the larger Cf put a lead in the feedback factor. The noise fell by 8 to 13 uV with the same
-first stage, because gm5 rose. The bow at fs, 1.62 V, 85 C fell from 83 to 28 uV and rose by
-5 uV at ss, 1.62 V, -40 C, low passives, with x closer to o1 at most corners. The bias start is
+first stage, because gm5 rose. The bow at fs, 1.62 V, 85 C fell from 83 to 28 uV, and rose by
+2 to 5 uV at ss_cold and three crossings, to 28.9 uV at worst (ss, 1.62 V, -40 C, low passives). The bias start is
 31 to 60 ns slower at the three new crossings, because M6's larger gate on vbp takes more charge,
 and its worst, at ss, 1.62 V, 85 C, went from 891 ns (CI run of commit f136807) to 952.8 ns,
 against the 1000 ns limit. The wake bench's bias time (the last time the current on Rs is 5% off

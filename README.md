@@ -46,7 +46,7 @@ What sets the design apart is the compensation. Cc is a 2.5 pF MIM capacitor in 
 
 The first stage is balanced: x, the mirror's diode side, sits within 24 mV of o1 at every corner and crossing (core bench), so both pair devices keep nearly the same V_SD, at least 0.35 V at vin 0.25 V. The mirror runs at under a quarter of M5's current density and at M5's length of 1.5 um, so its lower V_GS takes off what its 37 mV of degeneration puts on, and both terms follow absolute temperature. When x sat 95 to 145 mV above o1, the inn device neared triode at vin 0.25 V at fs, 1.62 V, 85 C and vout bowed 4.6 mV from its end-point line there. Now the bow is at most 29 uV (inl bench), and the 10 kHz THD at that crossing is -87.5 dB on the transistors against -45.8 dB before (Runs outside CI). The wide mirror loads x, so the pair went to a smaller W/L and Cc up for the phase margin, and M5 with the bias reference to L = 1.5 um for the DC gain (Design failures, Balance of the first stage). The phase margin was then restored with more current in stage 2 and a narrower mirror (Results).
 
-The trim DAC units sit on vbp, as the tail does, so an error of the bias moves the trim step and gm1 together. There is no separate DAC reference branch, and vbn has no load outside the bias.
+The trim DAC units sit on vbp, as the tail does, so an error of the bias moves the trim step and gm1 together. There is no separate DAC reference branch. Outside the bias, vbn drives only the gates of the overload clamps' current references in romad_pd.
 
 The input pair's n-well sits on vdd, and its capacitance couples the supply into inn, where the 20 kohm of the divider turns it into an input error. The well replica in romad_pd draws a matching current from vdd through a MIM capacitor and passes it into x through a common-gate device, so the mirror takes it out of o1 against the error. This lifts the rejection at 1 MHz from about 25 dB to 44 dB at worst corner and input level, and 42 dB at the worst crossing (psrr bench, Design failures, PSRR at 1 MHz). The common-gate devices take their gates from pd buffered inside romad_pd, so the pd pin stays 95 dB down at the output. It is tuned to the well capacitance of the drawn core, so a change of that layout needs a psrr run at the corners and crossings.
 
