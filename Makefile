@@ -33,12 +33,13 @@ signoff:
 		cp build/signoff/$$name/spec/values.csv build/datasheet/$$name.values.csv; \
 	done
 
-# romad_core, drawn by its script; signoff builds nothing, so check draws it first
-layout: build/gds/romad_core.gds
+# every leaf drawn by its own script under layout/; signoff builds nothing, so check draws them first
+LEAVES := $(filter-out primitives render,$(basename $(notdir $(wildcard layout/*.py))))
+layout: $(LEAVES:%=build/gds/%.gds)
 
-build/gds/romad_core.gds: layout/romad_core.py
+build/gds/%.gds: layout/%.py layout/primitives.py
 	mkdir -p build/gds
-	$(KLAYOUT_PYTHON) layout/romad_core.py $@
+	$(KLAYOUT_PYTHON) $< $@
 
 # picture of the drawn core for the README; generated, and committed as a small PNG
 picture: layout
