@@ -22,17 +22,13 @@ Vi x y dc 0 ac 1
 Ii 0 x dc 0 ac 0
 
 .control
-* The core is reached through its nets only: extraction renumbers its devices. Its first-stage
-* conductances come from the core deck, its noise shares from the noise deck.
-save @r.xamp.xstage2.xrz1a.x0.rhead[resistance] @r.xamp.xstage2.xrz1a.x0.rbody[resistance] @c.xamp.xstage2.xcc.c1[capacitance]
+* The blocks are reached through their nets only: extraction renumbers their devices. The first
+* stage's conductances come from the core deck, stage 2's Rz, gm5 and Cc from the stage2 deck.
 save v(x) v(y) v(inn) i(vi) v(vdd) v(xamp.xcore.cs) v(xamp.o1) v(xamp.x)
-save @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gds]
-save @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[gds] @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[vdsat]
 set pm_worst = 1000
 set gain_worst = 1000
 set gm_worst = 1000
 set fc_worst = 0
-set zero_worst = 1e6
 foreach level 0.25 0.65
   alter vin dc=$level
   op
@@ -49,23 +45,10 @@ foreach level 0.25 0.65
   let vsd_inn = cs - v(xamp.x)
   let vsd_tail = v(vdd) - cs
   let vsd_m6 = v(vdd) - v(x)
-  let vdsat_m6 = @m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8[vdsat]
   echo "vsd_inp_$end = $&vsd_inp"
   echo "vsd_inn_$end = $&vsd_inn"
   echo "vsd_tail_$end = $&vsd_tail"
   echo "vsd_m6_$end = $&vsd_m6"
-  echo "vdsat_m6_$end = $&vdsat_m6"
-
-  * compensation zero, from Rz, Cc and gm5 of this operating point
-  let gm5 = @m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt[gm]
-  let rz = (@r.xamp.xstage2.xrz1a.x0.rhead[resistance] + @r.xamp.xstage2.xrz1a.x0.rbody[resistance])*2/13
-  let cc = @c.xamp.xstage2.xcc.c1[capacitance]
-  let zero_mhz = 1/(2*pi*cc*(rz - 1/gm5))/1e6
-  let rz_gm5 = rz*gm5
-  echo "gm5_$end = $&gm5"
-  echo "rz_gm5_$end = $&rz_gm5"
-  echo "zero_mhz_$end = $&zero_mhz"
-  set zero_mhz = "$&zero_mhz"
 
   alter vi acmag=1
   alter ii acmag=0
@@ -118,9 +101,6 @@ foreach level 0.25 0.65
   if gmargin < $gm_worst
     set gm_worst = "$&gmargin"
   end
-  if $zero_mhz < $zero_worst
-    set zero_worst = "$zero_mhz"
-  end
   if fc > $fc_worst
     set fc_worst = "$&fc"
   end
@@ -131,6 +111,5 @@ echo "phase_margin_deg = $pm_worst"
 echo "dc_gain_db = $gain_worst"
 echo "gain_margin_db = $gm_worst"
 echo "crossover_mhz = $&fc_mhz"
-echo "zero_mhz = $zero_worst"
 .endc
 .end

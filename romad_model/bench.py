@@ -137,7 +137,10 @@ def check_drift(name, drift):
 def fit_parameters(folder, header, netlist, cells, vdd, inl_deck):
     """Runs the blocks at this corner and returns the card's parameters and the fit's own figures."""
     found = run(folder, "open_loop", decks.open_loop(header, netlist, cells))
-    gm5, i6, rz, cc, iq, vout_mid, cin = need(found, ("gm5", "i6", "rz", "cc", "iq", "vout_mid", "cin"), "open_loop")
+    iq, vout_mid, cin = need(found, ("iq", "vout_mid", "cin"), "open_loop")
+    found = run(folder, "stage2", decks.bench_deck(decks.STAGE2_DECK, decks.transistor_head(header, netlist, cells)))
+    gm5_us, i6_ua, rz, cc_pf = need(found, ("gm5_us_mid", "i6_ua_mid", "rz_ohm_mid", "cc_pf_mid"), "stage2")
+    gm5, i6, cc = gm5_us * 1e-6, i6_ua * 1e-6, cc_pf * 1e-12
     response = table(folder / "open_loop.txt", 2)
     zero = fit.zero_from_stage2(rz, cc, gm5)
     a0, fp1, fp2, misfit_db, misfit_deg = fit.fit_poles(response[:, 0], response[:, 1] + 1j * response[:, 2], zero)

@@ -5,11 +5,8 @@ from pathlib import Path
 from .spice import BenchError
 
 INL_DECK = "benches/inl.sp"
-
-M5 = "@m.xamp.xstage2.xm5.msky130_fd_pr__nfet_01v8_lvt"
-M6 = "@m.xamp.xstage2.xm6.msky130_fd_pr__pfet_01v8"
-RZ = "@r.xamp.xstage2.xrz1a.x0"
-CC = "@c.xamp.xstage2.xcc.c1[capacitance]"
+# gm5, M6's current, Rz and Cc through stage 2's nets, which survive its extraction
+STAGE2_DECK = "benches/stage2.sp"
 
 TRIM_PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
 
@@ -115,17 +112,9 @@ Vground ground 0 dc 0 ac 0
 Cs out 0 4p
 
 .control
-save v(out) v(inn) i(vdd) i(vground) {M5}[gm] {M6}[id] {RZ}.rhead[resistance] {RZ}.rbody[resistance] {CC}
+save v(out) v(inn) i(vdd) i(vground)
 op
-let gm5 = {M5}[gm]
-let i6 = abs({M6}[id])
-let rz = ({RZ}.rhead[resistance] + {RZ}.rbody[resistance])*2/13
-let cc = {CC}
 let iq = -i(vdd)
-echo "gm5 = $&gm5"
-echo "i6 = $&i6"
-echo "rz = $&rz"
-echo "cc = $&cc"
 echo "iq = $&iq"
 let vout_mid = v(out)
 echo "vout_mid = $&vout_mid"
