@@ -5,7 +5,8 @@
 * nfet_01v8_lvt at the current density and length of the bias reference, so gm5 tracks 1/Rs;
 * the low threshold keeps o1 near 0.5 V, which the inp device needs for V_SD at vin 0.25 V.
 * L=1.5 halves gds5, which sets the second stage's gain, and lowers o1 by about 15 mV.
-XM5 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1188 L=1.5 nf=36 ad=172.26 as=181.83 pd=1198.4 ps=1265.0
+* drawn as three rows of 16 fingers, 24.75 um each
+XM5 out o1 vss vss sky130_fd_pr__nfet_01v8_lvt W=1188 L=1.5 nf=48 ad=172.26 as=193.79 pd=1201.9 ps=1352.2
 
 * M6
 * 240 uA, 24 bias units. The current raises gm5 while M5's gate, which holds the second pole, stays
@@ -46,8 +47,4 @@ XRz12a o1 zm12 vss sky130_fd_pr__res_high_po_1p41 l=6.26
 XRz12b zm12 z vss sky130_fd_pr__res_high_po_1p41 l=6.26
 XRz13a o1 zm13 vss sky130_fd_pr__res_high_po_1p41 l=6.26
 XRz13b zm13 z vss sky130_fd_pr__res_high_po_1p41 l=6.26
-
-* wire load
-Cw1 z vss 10f
-Cw2 out vss 30f
 .ends romad_stage2

@@ -111,15 +111,18 @@ def strap(x, y1, y2):
     rect("met1", x - 0.16, y1 + 0.04, x + 0.16, y2 - 0.04)
 
 
-def transistor(x, y, w, l, nf, sd=0.42):
-    """nf gates of length l across a diffusion of width w; returns the source/drain and gate centres."""
+def transistor(x, y, w, l, nf, sd=0.42, short=(), span=None):
+    """nf gates of length l across a diffusion of width w; returns the source/drain and gate centres.
+
+    The columns whose indices are in short are contacted only over span (y1, y2), which keeps their
+    straps' fringe off the gates."""
     rect("diff", x, y, x + nf * l + (nf + 1) * sd, y + w)
     columns = [x + sd / 2 + i * (l + sd) for i in range(nf + 1)]
     gates = [x + sd + l / 2 + i * (l + sd) for i in range(nf)]
     for gate in gates:
         rect("poly", gate - l / 2, y - 0.22, gate + l / 2, y + w + 0.22)
-    for column in columns:
-        strap(column, y, y + w)
+    for index, column in enumerate(columns):
+        strap(column, *(span if index in short else (y, y + w)))
     return columns, gates
 
 
@@ -189,11 +192,19 @@ def resistor_implants(xc, y_low, y_high, length=21.2):
     rect("psdm", xc - half - 2.19, y_low - 0.815, xc + half + 2.19, y_high + 0.815)
 
 
-def mim(x, y, w, l):
+def mim(x, y, w, l, pitch=5.0):
     """cap_mim_m3_1 of w by l um at (x, y): capm over a metal 3 bottom plate, the top plate on metal 4 through via3.
 
-    The bottom plate reaches 0.14 past capm; wire it beyond that. No metal 2 or via2 under it."""
+    The bottom plate reaches 0.14 past capm; wire it beyond that. No metal 2 or via2 under it.
+    The top plate is taken up by via3 columns under metal 4 strips about pitch apart, joined along
+    the upper edge. Magic counts metal 4 over metal 3 inside capm as wiring in parallel with the
+    capacitor (84 aF/um2), so a plate covered in metal 4 reads about 4% high."""
     rect("met3", x - 0.14, y - 0.14, x + w + 0.14, y + l + 0.14)
     rect("capm", x, y, x + w, y + l)
-    cuts("via3", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2, 0.2, 0.2)
-    rect("met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
+    count = max(2, int((w - 0.7) / pitch) + 1)
+    step = (w - 0.7) / (count - 1)
+    for index in range(count):
+        middle = x + 0.35 + index * step
+        cuts("via3", middle - 0.1, y + 0.2, middle + 0.1, y + l - 0.2, 0.2, 0.2)
+        rect("met4", middle - 0.25, y + 0.1, middle + 0.25, y + l - 0.1)
+    rect("met4", x + 0.1, y + l - 0.6, x + w - 0.1, y + l - 0.1)
