@@ -21,6 +21,4 @@ XRg4 g3 vss vss sky130_fd_pr__res_high_po_1p41 l=42.2
 * settling where they run high (385 ns at ss, 1.62 V, 85 C).
 XCf inn out sky130_fd_pr__cap_mim_m3_1 W=17.4 L=17.4
 
-* wire load
-Cw1 inn vss 10f
 .ends romad_fb
