@@ -41,9 +41,9 @@ build/gds/%.gds: layout/%.py layout/primitives.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) $< $@
 
-# picture of the drawn core for the README; generated, and committed as a small PNG
+# picture of the drawn leaves for the README; generated, and committed as a small PNG
 picture: layout
-	$(KLAYOUT_PYTHON) layout/render.py build/gds/romad_core.gds doc/romad_core.png
+	$(KLAYOUT_PYTHON) layout/render.py doc/romad_leaves.png $(addprefix build/gds/,romad_core.gds romad_stage2.gds romad_bias.gds romad_pd.gds romad_fb.gds)
 
 # the Verilog-A model, compiled for ngspice; signoff/romad.toml loads it
 model: build/model/romad.osdi

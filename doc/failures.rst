@@ -406,3 +406,36 @@ to the last digit. Where the old operating point had taken source stepping or th
 fallback, the levels sat 0.15 to 0.33 uV higher than from a clean start. The model bench's held-level decks and the slow
 ramp deck take the same sequence, and the model bench has no DC sweep or operating-point figure
 left.
+
+Second stage drawn: drain straps that kick the bias
+---------------------------------------------------
+
+The first drawing of romad_stage2 contacted M6's drains over the whole 20 um of each finger. Its
+extraction put 27.7 fF between out and vbp, 2.1 fF for each drain column from the straps' fringe
+to the gates beside them. With stage 2 extracted, the settling at ss_cold rose from 315 to 453 ns
+(settle bench, rising step). The rising step kicked vbp by 3.7 mV against 2.2 mV, and while the
+bias recovered, with a time constant of about 115 ns, vout stood up to 240 uV past its final
+value. On the schematic, 28 fF from out to vbp alone gave 435 ns, while the other added
+capacitances of the extraction (80 fF from o1 to out, 107 fF from out to z and 124 fF from o1 to
+vss) moved the settling by under 8 ns each. M6's drains are now contacted over their top 2.5 um
+only, away from the gate bar, which leaves 5.4 fF, and the settling at ss_cold is 315 ns.
+
+Metal 4 over a MIM capacitor
+----------------------------
+
+Magic counts metal 4 over metal 3 inside capm as wiring in parallel with the capacitor, at
+84 aF/um2, although the top plate lies between them. A top plate covered in metal 4 read 107 fF
+more on Cc (4%) and 26 fF more on Cf, and the latter alone took 12 ns from the settling at
+ff, 1.98 V, -40 C, high passives. Each MIM now takes its top plate up through via3 columns under
+metal 4 strips 5 um apart, joined along one edge: 44 fF on Cc and 12 fF on Cf remain.
+
+DRC and LVS of the second stage
+-------------------------------
+
+The tap strips between M5's rows stopped at the ring's inner edge, leaving 0.03 um gaps in local
+interconnect and metal 1 against the ring's frame (li.3, m1.2); their li and metal 1 now run over
+the whole strip into the frame. The tap strip above Rz had its implant 0.27 um from the
+resistors' psdm (psdm.1) and moved up by 0.2 um. When M6's drain track moved to the top of its
+fingers, it sat above the track of M5's lowest row, and the out riser, which started at M6's
+track, no longer reached that row: LVS found its drains on a net of their own. The riser now
+spans every drain track.

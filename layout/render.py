@@ -1,4 +1,4 @@
-"""PNG of a GDS for the documents. Usage: render.py IN.gds OUT.png"""
+"""PNG of one or more GDS files side by side for the documents. Usage: render.py OUT.png IN.gds [IN.gds ...]"""
 
 import os
 import sys
@@ -6,8 +6,31 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-source, target = sys.argv[1:3]
+target, sources = sys.argv[1], sys.argv[2:]
 WIDTH = 900
+GAP = 6.0
+
+# each file's top cell placed left to right, bottoms aligned, under one new top cell
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("leaves")
+names = layout.layer(255, 0)
+x = 0.0
+for source in sources:
+    part = db.Layout()
+    part.read(source)
+    leaf = layout.create_cell(part.top_cell().name)
+    leaf.copy_tree(part.top_cell())
+    box = leaf.dbbox()
+    top.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+    top.shapes(names).insert(db.DText(leaf.name, db.DTrans(x, -6.0), 3.0, 0))
+    x += box.width() + GAP
+box = top.dbbox()
+
+# title above the drawing
+height = box.height() * 0.035
+title = "generated from the GDS by layout/render.py"
+top.shapes(names).insert(db.DText(title, db.DTrans(box.left, box.top + height * 0.6), height, 0))
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
@@ -15,16 +38,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.set_config("apply-text-trans", "true")
 view.set_config("text-font", "2")
-slot = view.load_layout(source, True)
-layout = view.cellview(slot).layout()
-cell = view.cellview(slot).cell
-box = cell.dbbox()
-
-# title above the drawing, as a text on a spare layer
-title = layout.layer(255, 0)
-height = box.height() * 0.035
-cell.shapes(title).insert(db.DText(f"{cell.name}: generated from the GDS by layout/render.py",
-                                   db.DTrans(box.left, box.top + height * 0.6), height, 0))
+view.show_layout(layout, True)
 
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 if os.path.exists(lyp):
