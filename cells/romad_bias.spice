@@ -59,10 +59,5 @@ XSpull vbp kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=
 XPvbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire load
-Cw1 rs vss 5f
-Cw2 run vss 2f
-Cw3 sp vss 1f
-Cw4 kick vss 2f
-Cw5 kp vss 1f
+
 .ends romad_bias
