@@ -58,6 +58,4 @@ XSpull vbp kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.122 as=0.122 pd=
 * ss_cold against 757 ns.
 XPvbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-
 .ends romad_bias

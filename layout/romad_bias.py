@@ -14,15 +14,14 @@ def hop(x_via1, x_via2, y):
     line(y, [x_via1, x_via2])
 
 
-def up(x, y_from, y_to):
-    """A metal 1 stub from a strap or gate bar up or down to a metal 2 track, without the via."""
+def stub(x, y_from, y_to):
+    """A metal 1 stub from a strap or gate bar to another piece of metal 1, without a via."""
     rect("met1", x - 0.16, min(y_from, y_to), x + 0.16, max(y_from, y_to))
 
 
-# NMOS group: M1 and M2, start-up devices and Rs
+# NMOS group: M1 and M2, Rs and the start-up devices
 
-NW = 50.8
-NH = 25.9
+NW, NH = 50.8, 25.9
 ring(0, 0, NW, NH, "p")
 
 # M1 and M2 row: dummy, B, B, A, B, B, dummy, with A as M1 and B as the four units of M2
@@ -58,223 +57,172 @@ for name, columns, gates in units:
         if name == "B":
             via1(column, TRACK["vbp"])
         else:
-            up(column, M_TOP - 0.1, M_BAR)
-a_columns = units[2][1]
+            stub(column, M_TOP - 0.1, M_BAR)
 line(TRACK["vss"], [0.205, NW - 0.205])
 via1(0.205, TRACK["vss"])
 via1(NW - 0.205, TRACK["vss"])
 b_columns = [column for name, columns, gates in units if name == "B" for column in columns]
 line(TRACK["rs"], b_columns)
-line(TRACK["vbp"], b_columns[1:-1])
-
-# risers: vbn from the gate bar, vbp from its track, rs up to the resistors
-VBN_X, VBP_X, RS_X = 16.85, 17.6, 39.2
-RUN_X, KICK_X, PD_X, PDB_X = 36.6, 37.3, 38.0, 4.0
-hop(VBN_X - 0.55, VBN_X, M_BAR)
-via2(VBP_X, TRACK["vbp"])
-via2(RS_X, TRACK["rs"])
 
 # Rs: dummy, Rs1, Rs2, Rs3, dummy, each unit along x as Rz's units lie in stage 2
 RES_LENGTH = 6.26
-RES_X = NW - 1.41 - RES_LENGTH / 2 - 2.28
+RES_X = 1.41 + 2.28 + RES_LENGTH / 2
+RS_RISER = 11.6
 res_y = [16.0 + 1.89 * i for i in range(5)]
 for y in res_y:
     left_head, right_head = resistor(RES_X, y, RES_LENGTH)
 resistor_implants(RES_X, res_y[0], res_y[-1], RES_LENGTH)
-head_half = RES_LENGTH / 2
-rs_y = res_y[1]
-riser(RS_X, TRACK["rs"], rs_y)
-via1(left_head, rs_y)
-line(rs_y, [RS_X, left_head])
-# series joins: Rs1 to Rs2 on the right, Rs2 to Rs3 on the left, Rs3 to vss on the right
-rect("met1", right_head - 0.9, res_y[1], right_head + 0.9, res_y[2])
-rect("met1", left_head - 0.9, res_y[2], left_head + 0.9, res_y[3])
+riser(RS_RISER, TRACK["rs"], res_y[1])
+via1(right_head, res_y[1])
+line(res_y[1], [right_head, RS_RISER])
+
+# series joins: Rs1 to Rs2 on the left, Rs2 to Rs3 on the right, Rs3 to vss on the left
+rect("met1", left_head - 0.9, res_y[1], left_head + 0.9, res_y[2])
+rect("met1", right_head - 0.9, res_y[2], right_head + 0.9, res_y[3])
 for y in (res_y[0], res_y[3], res_y[4]):
-    rect("met1", right_head, y - 0.5, NW - 0.03, y + 0.5)
+    rect("met1", 0.03, y - 0.5, left_head, y + 0.5)
 for y in (res_y[0], res_y[4]):
     via1(left_head, y)
     via1(right_head, y)
     line(y, [left_head, right_head])
 
-# start-up row 1: XSpa and XSpb in series, one diffusion, gates on kick
-KICK_Y = 15.3
-U1Y = 16.3
-u1_columns, u1_gates = transistor(1.6, U1Y, 0.42, 16, 2)
-u1_bar = gate_bar(u1_gates[0] - 8, u1_gates[-1] + 8, U1Y, -1)
-rect("met1", 0.03, U1Y + 0.04, u1_columns[0] + 0.16, U1Y + 0.38)
-drop(34.0, u1_bar, KICK_Y)
-line(KICK_Y, [34.0, KICK_X])
-via2(KICK_X, KICK_Y)
-
-# channel between the rows, and the tracks above row 2
+# start-up rows: row 1 is XSpa and XSpb in series on one diffusion, gates on kick; row 2 holds
+# XSpull, XPvbn, XSdead and the kick gate's NMOS, neighbours sharing a net side by side
+U_X, U1Y, U2Y = 13.2, 16.3, 20.0
 CHANNEL = {"run": 17.35, "vss": 17.9, "vbn": 18.45, "kick": 19.0}
 ABOVE = {"pd": 21.6, "vbp": 22.15, "run": 22.7}
-U2Y = 20.0
-
-# start-up row 2: XSpull, XPvbn, XSdead and the kick gate's NMOS, neighbours sharing a net side by side
-# XSpull's gate bar faces row 1, whose gate bar is kick too; the others face up
+u1_columns, u1_gates = transistor(U_X, U1Y, 0.42, 16, 2)
+u1_bar = gate_bar(u1_gates[0] - 8, u1_gates[-1] + 8, U1Y, -1)
 devices = {}
-x = 1.6
+x = U_X
 for name, l, nf in (("pull", 8, 1), ("pvbn", 4, 1), ("dead", 16, 1), ("kick", 0.5, 3)):
     devices[name] = transistor(x, U2Y, 0.42, l, nf)
     x = devices[name][0][-1] + 0.21 + 0.4
-U2_RIGHT = x - 0.4
-rect("nsdm", 1.475, U1Y - 0.125, u1_columns[-1] + 0.335, U1Y + 0.545)
-rect("nsdm", 1.475, U2Y - 0.125, U2_RIGHT + 0.125, U2Y + 0.545)
-
+rect("nsdm", U_X - 0.125, U1Y - 0.125, u1_columns[-1] + 0.335, U1Y + 0.545)
+rect("nsdm", U_X - 0.125, U2Y - 0.125, x - 0.275, U2Y + 0.545)
 pull_columns, pull_gates = devices["pull"]
-pull_bar = gate_bar(pull_gates[0] - 4, pull_gates[0] + 4, U2Y, -1)
-up(6.0, u1_bar, pull_bar)
 pvbn_columns, pvbn_gates = devices["pvbn"]
 dead_columns, dead_gates = devices["dead"]
 kick_columns, kick_gates = devices["kick"]
 for left, right in ((pull_columns[1], pvbn_columns[0]), (pvbn_columns[1], dead_columns[0]), (dead_columns[1], kick_columns[0])):
     rect("met1", left - 0.16, U2Y + 0.04, right + 0.16, U2Y + 0.38)
 
-# row 2 sources and drains
+# kick: XSpull's gate bar faces row 1 and is joined to row 1's bar over the XSpa gate, which is kick too
+pull_bar = gate_bar(pull_gates[0] - 4, pull_gates[0] + 4, U2Y, -1)
+stub(pull_gates[0], u1_bar, pull_bar)
+KICK_LINK = kick_columns[0] - 0.63
+stub(KICK_LINK, u1_bar, CHANNEL["kick"])
+via1(KICK_LINK, CHANNEL["kick"])
+
+# sources and drains into the channel, gates of row 2 to the tracks above
+drop(u1_columns[0], U1Y + 0.3, CHANNEL["vss"])
+drop(u1_columns[-1], U1Y + 0.3, CHANNEL["run"])
 drop(pull_columns[0], U2Y + 0.3, ABOVE["vbp"])
 drop(pvbn_columns[0], U2Y + 0.1, CHANNEL["vss"])
 drop(dead_columns[0], U2Y + 0.1, CHANNEL["vbn"])
-drop(kick_columns[0], U2Y + 0.1, CHANNEL["run"])
-drop(kick_columns[1], U2Y + 0.1, CHANNEL["vss"])
-drop(kick_columns[2], U2Y + 0.1, CHANNEL["kick"])
-drop(kick_columns[3], U2Y + 0.1, CHANNEL["vss"])
-drop(u1_columns[-1], U1Y + 0.3, CHANNEL["run"])
-
-# row 2 gates
-pvbn_bar = gate_bar(pvbn_gates[0] - 2, pvbn_gates[0] + 2, U2Y + 0.42, 1)
-drop(pvbn_gates[0], pvbn_bar, ABOVE["pd"])
-dead_bar = gate_bar(dead_gates[0] - 8, dead_gates[0] + 8, U2Y + 0.42, 1)
-hop(VBP_X + 0.5, VBP_X, ABOVE["vbp"])
-up(VBP_X + 0.5, dead_bar, ABOVE["vbp"])
+for column, net in zip(kick_columns, ["run", "vss", "kick", "vss"]):
+    drop(column, U2Y + 0.1, CHANNEL[net])
+drop(pvbn_gates[0], gate_bar(pvbn_gates[0] - 2, pvbn_gates[0] + 2, U2Y + 0.42, 1), ABOVE["pd"])
+drop(dead_gates[0] + 4, gate_bar(dead_gates[0] - 8, dead_gates[0] + 8, U2Y + 0.42, 1), ABOVE["vbp"])
 for gate, net in zip(kick_gates, ["pd", "run", "pd"]):
     drop(gate, gate_bar(gate - 0.25, gate + 0.25, U2Y + 0.42, 1), ABOVE[net])
+line(CHANNEL["vss"], [u1_columns[0], NW - 0.205])
+via1(NW - 0.205, CHANNEL["vss"])
 
-# row tracks and their risers
-line(CHANNEL["run"], [kick_columns[0], u1_columns[-1], RUN_X])
-line(CHANNEL["vss"], [0.205, kick_columns[3]])
-via1(0.205, CHANNEL["vss"])
-line(CHANNEL["vbn"], [dead_columns[0], VBN_X])
-line(CHANNEL["kick"], [kick_columns[2], KICK_X])
-line(ABOVE["pd"], [pvbn_gates[0], PD_X])
-line(ABOVE["vbp"], [pull_columns[0], VBP_X + 0.5])
-line(ABOVE["run"], [kick_gates[1], RUN_X])
-via2(RUN_X, CHANNEL["run"])
-via2(VBN_X, CHANNEL["vbn"])
-via2(KICK_X, CHANNEL["kick"])
-via2(PD_X, ABOVE["pd"])
-via2(RUN_X, ABOVE["run"])
+# PMOS group: mirror, start-up sources and the vbp park switch
 
-# PMOS group: mirror, start-up sources, vbp park
+PX, PW = NW + 0.6, 18.0
+ring(PX, 0, PX + PW, NH, "n")
+PY = 3.5
+VDD_TOP, VDD_BOTTOM, VDD_RIGHT = NH - 0.2, 0.2, PX + PW - 0.2
 
-PY = NH + 0.6
-PRY = PY + 3.3
-TOP = PY + 9.3
-ring(0, PY, NW, TOP, "n")
-GATES = {"vbp": PRY - 0.9, "run": PRY - 1.45, "pd": PRY - 2.0, "pdb": PRY - 2.55}
-DRAINS = {"vbn": PRY + 3.6, "vbp": PRY + 4.15, "run": PRY + 4.7, "kick": PRY + 5.25}
-KP_Y = PRY + 1.5
-VDD_TOP = TOP - 0.2
-
-# XPvbp, dummy, MP1 and MP2, dummy, XSmir, XSinj, XKp1 and XKp2
-# MP drains A B A B B A B A (A on vbn, B on vbp): interdigitated on one centroid, a dummy at each end
-placed = {}
-x = 1.6
-for name, w, l, nf in (("park", 2, 0.5, 2), ("dummy_left", 2.5, 1, 1), ("mirror", 2.5, 1, 16), ("dummy_right", 2.5, 1, 1),
-                       ("smir", 3, 1, 4), ("inj", 0.42, 2, 1), ("nor", 1, 0.5, 2)):
-    placed[name] = transistor(x, PRY, w, l, nf) + (w,)
-    x = placed[name][0][-1] + 0.21 + 0.6
-rect("psdm", 1.475, PRY - 0.125, x - 0.475, PRY + 3.125)
-
-
-def to_vdd(column, w):
-    rect("met1", column - 0.16, PRY + w - 0.1, column + 0.16, VDD_TOP)
-
-
-# park switch: vbp to vdd while pd is high
-columns, gates, w = placed["park"]
-to_vdd(columns[0], w)
-to_vdd(columns[2], w)
-drop(columns[1], PRY + w - 0.1, DRAINS["vbp"])
-drop(gates[0] + 0.46, gate_bar(gates[0] - 0.25, gates[1] + 0.25, PRY, -1), GATES["pdb"])
-line(GATES["pdb"], [gates[0] + 0.46, PDB_X])
-via2(PDB_X, GATES["pdb"])
-park_drain = columns[1]
-
-# dummies: gate, source and drain on vdd
+# dummy, MP1, MP2, dummy
+# MP1 and MP2 keep the W=20 finger of M6 and the tail, since narrower fingers fall in another model
+# bin and shift every copy of vbp; each is one finger, side by side on a shared source between dummies
+x = PX + 1.6
+mirror = {}
+for name, nf in (("dummy_left", 1), ("pair", 2), ("dummy_right", 1)):
+    mirror[name] = transistor(x, PY, 20, 1, nf)
+    x = mirror[name][0][-1] + 0.21 + 0.6
 for name in ("dummy_left", "dummy_right"):
-    columns, gates, w = placed[name]
-    bar = gate_bar(gates[0] - 0.5, gates[0] + 0.5, PRY, -1)
-    rect("met1", columns[0] - 0.16, bar - 0.115, columns[-1] + 0.16, PRY + w - 0.04)
+    columns, gates = mirror[name]
+    bar = gate_bar(gates[0] - 0.5, gates[0] + 0.5, PY, -1)
+    rect("met1", columns[0] - 0.16, bar - 0.115, columns[-1] + 0.16, PY + 0.04)
     for column in columns:
-        to_vdd(column, w)
+        stub(column, PY + 19.9, VDD_TOP)
+pair_columns, pair_gates = mirror["pair"]
+pair_bar = gate_bar(pair_gates[0] - 0.5, pair_columns[2] + 0.2, PY, -1)
+stub(pair_columns[1], PY + 19.9, VDD_TOP)
+stub(pair_columns[2], PY + 0.1, pair_bar)
+VBN_DRAIN, VBP_DRAIN = pair_columns[0], pair_columns[2]
 
-# mirror
-columns, gates, w = placed["mirror"]
-mirror_bar = gate_bar(gates[0] - 0.5, gates[-1] + 0.5, PRY, -1)
-drops = {"vbn": [], "vbp": []}
-for column in columns[::2]:
-    to_vdd(column, w)
-for column, kind in zip(columns[1::2], "ABABBABA"):
-    net = "vbn" if kind == "A" else "vbp"
-    drop(column, PRY + w - 0.1, DRAINS[net])
-    drops[net].append(column)
-drop(VBP_X - 0.4, mirror_bar, GATES["vbp"])
-
+# small devices with 0.6 um source and drain strips, so that a strap can pass beside a gate bar
 # XSmir: vbp copy into run
-columns, gates, w = placed["smir"]
-smir_bar = gate_bar(gates[0] - 0.5, gates[-1] + 0.5, PRY, -1)
-drop(gates[2], smir_bar, GATES["vbp"])
-for column in columns[::2]:
-    to_vdd(column, w)
-for column in columns[1::2]:
-    drop(column, PRY + w - 0.1, DRAINS["run"])
-smir_drains = columns[1::2]
-smir_gate = gates[2]
+smir_columns, smir_gates = transistor(x, PY, 12, 1, 1, 0.6)
+smir_bar = gate_bar(smir_gates[0] - 0.5, smir_gates[0] + 0.5, PY, -1)
+stub(smir_columns[0], PY + 0.1, VDD_BOTTOM)
+via1(smir_gates[0], smir_bar)
+rect("met2", smir_gates[0] - 0.16, smir_bar, smir_gates[0] + 0.16, TRACK["vbp"])
+SMALL_X = smir_columns[-1] + 0.3 + 0.6
+
+# XPvbp: vbp to vdd while pd is high
+park_columns, park_gates = transistor(SMALL_X, PY, 4, 0.5, 1, 0.6)
+park_bar = gate_bar(park_gates[0] - 0.25, park_gates[0] + 0.25, PY, -1)
+drop(park_columns[0], PY + 3.9, TRACK["vbp"])
+rect("met1", park_columns[1] - 0.16, PY + 1.8, VDD_RIGHT, PY + 2.2)
 
 # XSinj: kp into vbn while run is low
-columns, gates, w = placed["inj"]
-drop(gates[0], gate_bar(gates[0] - 1, gates[0] + 1, PRY, -1), GATES["run"])
-drop(columns[0], PRY + w - 0.1, DRAINS["vbn"])
-drop(columns[1], PRY + w - 0.1, KP_Y)
-inj_drain, inj_source, inj_gate = columns[0], columns[1], gates[0]
+INJ_Y, NOR_Y, KP_Y = 16.2, 19.8, CHANNEL["vbn"]
+VBN_TRACK = M_BAR
+inj_columns, inj_gates = transistor(SMALL_X, INJ_Y, 0.42, 2, 1, 0.6)
+drop(inj_gates[0], gate_bar(inj_gates[0] - 1, inj_gates[0] + 1, INJ_Y + 0.42, 1), CHANNEL["run"])
+drop(inj_columns[0], INJ_Y + 0.3, KP_Y)
+drop(inj_columns[1], INJ_Y + 0.1, VBN_TRACK)
 
-# XKp1 and XKp2: the kick gate's series PMOS
-columns, gates, w = placed["nor"]
-to_vdd(columns[0], w)
-drop(columns[1], PRY + w - 0.1, KP_Y)
-drop(columns[2], PRY + w - 0.1, DRAINS["kick"])
-drop(gates[0], gate_bar(gates[0] - 0.25, gates[0] + 0.25, PRY, -1), GATES["pd"])
-drop(gates[1], gate_bar(gates[1] - 0.25, gates[1] + 0.25, PRY, -1), GATES["run"])
-line(KP_Y, [inj_source, columns[1]])
+# XKp2 and XKp1: kick, run, kp, pd, vdd
+nor_columns, nor_gates = transistor(SMALL_X, NOR_Y, 1, 0.5, 2, 0.6)
+for gate, net in zip(nor_gates, ["run", "pd"]):
+    drop(gate, gate_bar(gate - 0.25, gate + 0.25, NOR_Y + 1, 1), ABOVE[net])
+drop(nor_columns[0], NOR_Y + 0.1, CHANNEL["kick"])
+drop(nor_columns[1], NOR_Y + 0.1, KP_Y)
+rect("met1", nor_columns[2] - 0.16, NOR_Y + 0.04, VDD_RIGHT, NOR_Y + 0.96)
+line(KP_Y, [inj_columns[0], nor_columns[1]])
+rect("psdm", PX + 1.475, PY - 0.125, park_columns[-1] + 0.425, PY + 20.125)
+rect("psdm", SMALL_X - 0.125, INJ_Y - 0.125, inj_columns[-1] + 0.425, NOR_Y + 1.125)
 
-# PMOS tracks and risers
-line(GATES["vbp"], [VBP_X - 0.4, VBP_X, smir_gate])
-line(GATES["run"], [RUN_X, gates[1]])
-line(GATES["pd"], [PD_X, gates[0]])
-line(DRAINS["vbn"], drops["vbn"] + [VBN_X, inj_drain])
-line(DRAINS["vbp"], drops["vbp"] + [park_drain, VBP_X])
-line(DRAINS["run"], smir_drains + [RUN_X])
-line(DRAINS["kick"], [KICK_X, columns[2]])
-for net, x in (("vbp", VBP_X), ("run", RUN_X), ("pd", PD_X)):
-    via2(x, GATES[net])
-for net, x in (("vbn", VBN_X), ("vbp", VBP_X), ("run", RUN_X), ("kick", KICK_X)):
-    via2(x, DRAINS[net])
+# run from row 2's gate track down to the channel, along XSmir's drain
+drop(smir_columns[1], PY + 11.9, CHANNEL["run"])
+drop(smir_columns[1], CHANNEL["run"], ABOVE["run"])
 
-# risers through both groups
-rect("met3", VBN_X - 0.2, M_BAR, VBN_X + 0.2, TOP)
-rect("met3", VBP_X - 0.2, TRACK["vbp"], VBP_X + 0.2, TOP)
-rect("met3", RUN_X - 0.2, CHANNEL["run"], RUN_X + 0.2, DRAINS["run"])
-rect("met3", KICK_X - 0.2, KICK_Y, KICK_X + 0.2, DRAINS["kick"])
-rect("met3", PD_X - 0.2, ABOVE["pd"], PD_X + 0.2, TOP)
-rect("met3", PDB_X - 0.2, GATES["pdb"], PDB_X + 0.2, TOP)
+# tracks between the groups
+via1(units[-1][2][-1] - 0.2, VBN_TRACK)
+line(VBN_TRACK, [units[-1][2][-1] - 0.2, VBN_DRAIN, inj_columns[1]])
+via1(VBN_DRAIN, VBN_TRACK)
+line(TRACK["vbp"], b_columns[1:-1] + [VBP_DRAIN, park_columns[0]])
+via1(VBP_DRAIN, TRACK["vbp"])
+line(CHANNEL["run"], [kick_columns[0], inj_gates[0]])
+line(CHANNEL["vbn"], [dead_columns[0], VBN_DRAIN])
+via1(VBN_DRAIN, CHANNEL["vbn"])
+line(CHANNEL["kick"], [KICK_LINK, nor_columns[0]])
+line(ABOVE["pd"], [pvbn_gates[0], nor_gates[1]])
+line(ABOVE["vbp"], [pull_columns[0], VBP_DRAIN])
+via1(VBP_DRAIN, ABOVE["vbp"])
+line(ABOVE["run"], [kick_gates[1], nor_gates[0]])
 
 # Ports and probed nets
 
-for net, x in (("vbn", VBN_X), ("vbp", VBP_X), ("pd", PD_X), ("pdb", PDB_X)):
-    label("met3", net, x, TOP - 0.2)
-label("met2", "rs", RS_X + 0.4, rs_y)
-label("met1", "vdd", 0.2, PY + 4.0)
-label("met1", "vss", 0.2, 10.0)
+PORTS = {"vbn": (VBN_DRAIN - 0.45, CHANNEL["vbn"]), "vbp": (VBP_DRAIN - 0.5, ABOVE["vbp"]),
+         "pd": (smir_columns[1] - 0.8, ABOVE["pd"])}
+for net, (x, y) in PORTS.items():
+    via2(x, y)
+    rect("met3", x - 0.2, y, x + 0.2, NH)
+    label("met3", net, x, NH - 0.2)
+PDB_X = park_columns[-1] + 1.1
+hop(park_gates[0], PDB_X, park_bar)
+rect("met3", PDB_X - 0.2, park_bar, PDB_X + 0.2, NH)
+label("met3", "pdb", PDB_X, NH - 0.2)
+label("met2", "rs", RS_RISER - 0.4, res_y[1])
+label("met1", "vdd", PX + 0.2, NH / 2)
+label("met1", "vss", 0.2, NH / 2 - 3.0)
 
 write(sys.argv[1])
