@@ -2,7 +2,7 @@
 
 import sys
 
-from primitives import begin, drop, gate_bar, label, line, rect, resistor, resistor_implants, ring, riser, transistor, via1, via2, write
+from primitives import begin, drop, gate_bar, label, line, rect, resistor, resistor_implants, ring, riser, strap, transistor, via1, via2, write
 
 begin("romad_bias")
 
@@ -12,6 +12,18 @@ def hop(x_via1, x_via2, y):
     via1(x_via1, y)
     via2(x_via2, y)
     line(y, [x_via1, x_via2])
+
+
+def short_drains(x, y, w, l, nf, drain_low):
+    """As transistor(), with the drains contacted only from drain_low to the top of the diffusion."""
+    rect("diff", x, y, x + nf * l + (nf + 1) * 0.42, y + w)
+    columns = [x + 0.21 + i * (l + 0.42) for i in range(nf + 1)]
+    gates = [x + 0.42 + l / 2 + i * (l + 0.42) for i in range(nf)]
+    for gate in gates:
+        rect("poly", gate - l / 2, y - 0.22, gate + l / 2, y + w + 0.22)
+    for i, column in enumerate(columns):
+        strap(column, y if i % 2 == 0 else drain_low, y + w)
+    return columns, gates
 
 
 def stub(x, y_from, y_to):
@@ -25,7 +37,9 @@ NW, NH = 50.8, 25.9
 ring(0, 0, NW, NH, "p")
 
 # M1 and M2 row: dummy, B, B, A, B, B, dummy, with A as M1 and B as the four units of M2
-# M1 sits at the centroid of M2 and the end dummies give the outer units the same neighbours
+# M1 sits at the centroid of M2 and the end dummies give the outer units the same neighbours.
+# Drains are contacted over their top fifth only: full straps beside the vbn gates put 17 fF between
+# vbn and vbp, which slowed the start by 10 ns at ss, 1.62 V, 85 C.
 MY = 1.6
 M_W, M_L, M_NF = 12.375, 1.5, 4
 M_TOP = MY + M_W
@@ -34,7 +48,10 @@ row = []
 x = 1.6
 for name in ["dummy", "B", "B", "A", "B", "B", "dummy"]:
     nf = 1 if name == "dummy" else M_NF
-    columns, gates = transistor(x, MY, M_W, M_L, nf)
+    if name == "dummy":
+        columns, gates = transistor(x, MY, M_W, M_L, nf)
+    else:
+        columns, gates = short_drains(x, MY, M_W, M_L, nf, TRACK["vbp"] - 0.6)
     row.append((name, columns, gates))
     x += nf * M_L + (nf + 1) * 0.42 + 0.4
 M_RIGHT = x - 0.4
@@ -89,7 +106,7 @@ for y in (res_y[0], res_y[4]):
 # start-up rows: row 1 is XSpa and XSpb in series on one diffusion, gates on kick; row 2 holds
 # XSpull, XPvbn, XSdead and the kick gate's NMOS, neighbours sharing a net side by side
 U_X, U1Y, U2Y = 13.2, 16.3, 20.0
-CHANNEL = {"run": 17.35, "vss": 17.9, "vbn": 18.45, "kick": 19.0}
+CHANNEL = {"run": 17.35, "vss": 17.9, "kp": 18.45, "kick": 19.0}
 ABOVE = {"pd": 21.6, "vbp": 22.15, "run": 22.7}
 u1_columns, u1_gates = transistor(U_X, U1Y, 0.42, 16, 2)
 u1_bar = gate_bar(u1_gates[0] - 8, u1_gates[-1] + 8, U1Y, -1)
@@ -119,7 +136,10 @@ drop(u1_columns[0], U1Y + 0.3, CHANNEL["vss"])
 drop(u1_columns[-1], U1Y + 0.3, CHANNEL["run"])
 drop(pull_columns[0], U2Y + 0.3, ABOVE["vbp"])
 drop(pvbn_columns[0], U2Y + 0.1, CHANNEL["vss"])
-drop(dead_columns[0], U2Y + 0.1, CHANNEL["vbn"])
+VBN_DROP = (pvbn_columns[1] + dead_columns[0]) / 2
+drop(VBN_DROP, U2Y + 0.1, U1Y + 0.65)
+via1(VBN_DROP, M_BAR)
+rect("met2", VBN_DROP - 0.16, M_BAR, VBN_DROP + 0.16, U1Y + 0.65)
 for column, net in zip(kick_columns, ["run", "vss", "kick", "vss"]):
     drop(column, U2Y + 0.1, CHANNEL[net])
 drop(pvbn_gates[0], gate_bar(pvbn_gates[0] - 2, pvbn_gates[0] + 2, U2Y + 0.42, 1), ABOVE["pd"])
@@ -172,7 +192,7 @@ drop(park_columns[0], PY + 3.9, TRACK["vbp"])
 rect("met1", park_columns[1] - 0.16, PY + 1.8, VDD_RIGHT, PY + 2.2)
 
 # XSinj: kp into vbn while run is low
-INJ_Y, NOR_Y, KP_Y = 16.2, 19.8, CHANNEL["vbn"]
+INJ_Y, NOR_Y, KP_Y = 16.2, 19.8, CHANNEL["kp"]
 VBN_TRACK = M_BAR
 inj_columns, inj_gates = transistor(SMALL_X, INJ_Y, 0.42, 2, 1, 0.6)
 drop(inj_gates[0], gate_bar(inj_gates[0] - 1, inj_gates[0] + 1, INJ_Y + 0.42, 1), CHANNEL["run"])
@@ -201,8 +221,6 @@ via1(VBN_DRAIN, VBN_TRACK)
 line(TRACK["vbp"], b_columns[1:-1] + [VBP_DRAIN, park_columns[0]])
 via1(VBP_DRAIN, TRACK["vbp"])
 line(CHANNEL["run"], [kick_columns[0], inj_gates[0]])
-line(CHANNEL["vbn"], [dead_columns[0], VBN_DRAIN])
-via1(VBN_DRAIN, CHANNEL["vbn"])
 line(CHANNEL["kick"], [KICK_LINK, nor_columns[0]])
 line(ABOVE["pd"], [pvbn_gates[0], nor_gates[1]])
 line(ABOVE["vbp"], [pull_columns[0], VBP_DRAIN])
@@ -211,7 +229,7 @@ line(ABOVE["run"], [kick_gates[1], nor_gates[0]])
 
 # Ports and probed nets
 
-PORTS = {"vbn": (VBN_DRAIN - 0.45, CHANNEL["vbn"]), "vbp": (VBP_DRAIN - 0.5, ABOVE["vbp"]),
+PORTS = {"vbn": (VBN_DRAIN - 0.45, VBN_TRACK), "vbp": (VBP_DRAIN - 0.5, ABOVE["vbp"]),
          "pd": (smir_columns[1] - 0.8, ABOVE["pd"])}
 for net, (x, y) in PORTS.items():
     via2(x, y)
