@@ -2,7 +2,7 @@
 
 import sys
 
-from primitives import begin, drop, gate_bar, label, line, rect, resistor, resistor_implants, ring, riser, strap, transistor, via1, via2, write
+from primitives import begin, drop, gate_bar, label, line, rect, resistor, resistor_implants, ring, riser, transistor, via1, via2, write
 
 begin("romad_bias")
 
@@ -12,18 +12,6 @@ def hop(x_via1, x_via2, y):
     via1(x_via1, y)
     via2(x_via2, y)
     line(y, [x_via1, x_via2])
-
-
-def short_drains(x, y, w, l, nf, drain_low):
-    """As transistor(), with the drains contacted only from drain_low to the top of the diffusion."""
-    rect("diff", x, y, x + nf * l + (nf + 1) * 0.42, y + w)
-    columns = [x + 0.21 + i * (l + 0.42) for i in range(nf + 1)]
-    gates = [x + 0.42 + l / 2 + i * (l + 0.42) for i in range(nf)]
-    for gate in gates:
-        rect("poly", gate - l / 2, y - 0.22, gate + l / 2, y + w + 0.22)
-    for i, column in enumerate(columns):
-        strap(column, y if i % 2 == 0 else drain_low, y + w)
-    return columns, gates
 
 
 def stub(x, y_from, y_to):
@@ -51,7 +39,7 @@ for name in ["dummy", "B", "B", "A", "B", "B", "dummy"]:
     if name == "dummy":
         columns, gates = transistor(x, MY, M_W, M_L, nf)
     else:
-        columns, gates = short_drains(x, MY, M_W, M_L, nf, TRACK["vbp"] - 0.6)
+        columns, gates = transistor(x, MY, M_W, M_L, nf, short=range(1, nf + 1, 2), span=(TRACK["vbp"] - 0.6, M_TOP))
     row.append((name, columns, gates))
     x += nf * M_L + (nf + 1) * 0.42 + 0.4
 M_RIGHT = x - 0.4
