@@ -397,6 +397,48 @@ its final value) now reads up to 60 ns after the release of the clamps at 9 of t
 and crossings: at ff_hot the bias is within 4.5% at the release and the release moves it back
 over 5% for 19 ns. Every wake row is met; the release timer is re-sized when romad_pd is drawn.
 
+Stage 2 through its nets
+------------------------
+
+The loop deck and the model bench used to read gm5, Rz, Cc and M6's current from the devices of
+romad_stage2 by their instance names, which extraction renumbers. The stage2 deck now takes them
+through the nets o1, z and out of copies of stage 2 on the driver's vbp, each with its own supply:
+Rz from the DC current that 10 mV between z and o1 drives, gm5 from out's current at o1 0.5 mV
+either side with out held, M6's current from the copy's supply, and Cc from the imaginary part of
+z's current at 1 MHz with o1 and out held. Both at tt on the schematics (``signoff sim --schematic``
+of the stage2 deck and of the old loop deck's device probes, on the sources of commit 8660feb):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - devices, vin 0.25 / 0.65 V
+     - nets, vin 0.25 / 0.65 V
+   * - gm5 (uS)
+     - 5105.9 / 4728.3
+     - 5104.3 / 4726.9
+   * - Rz (ohm)
+     - 264.91 (one unit, times 2/13)
+     - 264.56
+   * - Cc (pF)
+     - 2.5276
+     - 2.5398
+   * - M6's current (uA)
+     - 242.21 / 235.65
+     - 242.21 / 235.65
+   * - Rz gm5
+     - 1.3526 / 1.2526
+     - 1.3504 / 1.2505
+   * - zero (MHz)
+     - 911.8 / 1178.8
+     - 912.9 / 1182.3
+
+The net figures carry what the device figures left out: Rz at the simulated temperature and the
+capacitance that z sees besides Cc. The instance's resistance is the one at the model's nominal
+temperature, so at ss_cold (-40 C) the device figure read 298.8 ohm against 291.0 through the
+nets, and Rz gm5 1.282 and 1.162 against 1.248 and 1.132 (same sources, ``--schematic``). With stage 2 extracted, Rz gm5 at tt is 1.3504 and
+1.2506 (the CI run, Results in the README), within 0.01% of the schematic.
+
 Linearity bench against a slow ramp
 -----------------------------------
 
