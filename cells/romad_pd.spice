@@ -13,12 +13,14 @@ XIn2 pdi pdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 XIp2 pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * release timer
-* XTsrc is a tenth of the bias unit (about 1 uA at tt). 348 fF holds the release until the bias
-* is within a few percent of its final current at ss, 1.62 V, 85 C with low resistors, where it
-* settles slowest; with 288 fF vbp was still 21 mV off at the release there once M1 and M2 went to
-* L = 1.5. XTrst empties the capacitor within a few ns of pd rising.
+* XTsrc is a tenth of the bias unit (about 1 uA at tt). The capacitor is the gate of an nfet_01v8
+* rather than a MIM: the MIM followed the cap corner while the bias settling does not, so the timer
+* ran 11% early with low passives and late with high ones. The gate holds the release at least 28 ns
+* after the bias is within 5% at every corner and crossing (fs, 1.62 V, 85 C and ss, 1.62 V, 85 C
+* with low passives are the closest), and lets go earlier than the MIM did at ss_cold, where the
+* wake is longest. XTrst empties it within a few ns of pd rising.
 XTsrc timer vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTcap timer vss sky130_fd_pr__cap_mim_m3_1 W=13.2 L=13.2
+XTcap vss timer vss vss sky130_fd_pr__nfet_01v8 W=8.6 L=8.6 ad=2.494 as=2.494 pd=17.78 ps=17.78
 XTrst timer pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Schmitt inverter
@@ -41,7 +43,12 @@ XCx x hold vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * density (a twelfth of its width, fed 20 uA by a copy of M6's unit), not at vss.
 * Released from vss, M5 stays off while M6 drives vout 0.36 V past its final value at vin 0.25 V
 * at tt. The 20 uA source draws nothing once hold falls, because its switch opens.
-XPsrc pre vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Its gate is pg, a copy of vbp that XPs1 lets go just before the switch opens. On vbp itself the
+* drain's jump to vdd lifted vbp by 2.6 mV at the release and took the bias from 4.5% to 5.4% under
+* its final current at ff_hot. XPs2 holds pg at vdd in power-down, where XPs1 passes only vdd - Vt.
+XPs1 pg hold vbp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPs2 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPsrc pre pg vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPsw pre hold o1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPdsw o1 hold rep vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPrep rep rep vss vss sky130_fd_pr__nfet_01v8_lvt W=99 L=1.5 ad=28.71 as=28.71 pd=198.58 ps=198.58
@@ -121,19 +128,4 @@ XKr rail vbn vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=1.5 ad=1.74 as=1.74 pd=12
 XKd rail rail vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKo out rail vss vss sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 
-* clamp wire load
-Cw7 floor vss 2f
-Cw8 floor_drain vss 2f
-Cw9 ceiling vss 1f
-Cw10 ceiling_gate vss 1f
-Cw11 rail_ref vss 2f
-Cw12 rail vss 2f
-
-* wire load
-Cw1 timer vss 3f
-Cw2 hold vss 3f
-Cw3 hp vss 1f
-Cw4 hn vss 1f
-Cw5 pre vss 2f
-Cw6 rep vss 2f
 .ends romad_pd
