@@ -13,12 +13,12 @@ XIn2 pdi pdb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=
 XIp2 pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * release timer
-* XTsrc is a tenth of the bias unit (about 1 uA at tt). The capacitor is the gate of an nfet_01v8
-* rather than a MIM: the MIM followed the cap corner while the bias settling does not, so the timer
-* ran 11% early with low passives and late with high ones. The gate holds the release at least 28 ns
-* after the bias is within 5% at every corner and crossing (fs, 1.62 V, 85 C and ss, 1.62 V, 85 C
-* with low passives are the closest), and lets go earlier than the MIM did at ss_cold, where the
-* wake is longest. XTrst empties it within a few ns of pd rising.
+* XTsrc is a tenth of the bias unit (about 1 uA at tt). The capacitor is the gate of an nfet_01v8,
+* not a MIM: the MIM followed the cap corner while the bias settling does not, so at 348 fF the
+* release came with the bias 7.4% under its final current at ss, 1.62 V, 85 C with low passives and
+* 127 ns after it was within 5% at ss_cold. Drawn, the gate lets go 54 ns or more after the bias is
+* within 5% at every corner and crossing (closest at that crossing and at fs, 1.62 V, 85 C).
+* XTrst empties it within a few ns of pd rising.
 XTsrc timer vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTcap vss timer vss vss sky130_fd_pr__nfet_01v8 W=8.6 L=8.6 ad=2.494 as=2.494 pd=17.78 ps=17.78
 XTrst timer pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,9 +43,9 @@ XCx x hold vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * density (a twelfth of its width, fed 20 uA by a copy of M6's unit), not at vss.
 * Released from vss, M5 stays off while M6 drives vout 0.36 V past its final value at vin 0.25 V
 * at tt. The 20 uA source draws nothing once hold falls, because its switch opens.
-* Its gate is pg, a copy of vbp that XPs1 lets go just before the switch opens. On vbp itself the
-* drain's jump to vdd lifted vbp by 2.6 mV at the release and took the bias from 4.5% to 5.4% under
-* its final current at ff_hot. XPs2 holds pg at vdd in power-down, where XPs1 passes only vdd - Vt.
+* Its gate is pg, a copy of vbp that XPs1 lets go before the switch opens, because on vbp itself
+* the drain's jump to vdd at the release lifted vbp by 2.6 mV and put the bias back from 4.5% to 5.4%
+* under its final current at ff_hot. XPs2 holds pg at vdd in power-down, where XPs1 passes only vdd - Vt.
 XPs1 pg hold vbp vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPs2 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPsrc pre pg vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58

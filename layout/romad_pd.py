@@ -21,13 +21,13 @@ def tap_strip(x1, x2, y, kind):
 class Channel:
     """Metal 2 tracks between two rows: the lower row's gates first, then the upper row's sources and drains."""
 
-    def __init__(self, bottom, gates, sds, strip=None):
+    def __init__(self, bottom, gates, sds, strip=False):
         self.y = {}
         y = bottom + 0.35
         for net in gates:
             self.y[net + ".g" if net in sds else net] = y
             y += PITCH
-        if strip is not None:
+        if strip:
             self.strip = y + 0.2
             y += 1.2
         for net in sds:
@@ -113,9 +113,10 @@ low = row(N_LEFT, N2Y, LOW_LVT, cn0, cn1)
 low_lvt_right = max(right for _, right, _, _ in low.values())
 low |= row(low_lvt_right + GAP, N2Y, LOW, cn0, cn1)
 
-# upper row: o1 clamp, precharge switches and the replica of M5 beside it, the floor follower, the
-# ceiling's sink, the output clamps and the timer capacitor
-# the replica and the follower share one lvt region; the replica sits next to the o1 clamp
+# upper row: o1 clamp, precharge switches and the replica of M5, the floor follower, the ceiling's
+# sink, the output clamps and the timer capacitor
+# the replica sits beside the o1 clamp and its switches, so rep and o1 stay short; the timer capacitor
+# ends the row above the Schmitt's NMOS, with the Schmitt's PMOS below them in the PMOS ring
 UP_LEFT = [
     ("XCo1", 2.0, 0.15, 1, "pd", ["vss", "o1"]),
     ("XPsw", 1.0, 0.15, 1, "hold", ["o1", "pre"]),
