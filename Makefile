@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test check signoff sim layout model picture mismatch draws ramp accuracy distortion datasheet plots schematic wiring clean
+.PHONY: all run test check signoff sim layout model picture mismatch draws ramp accuracy distortion datasheet plots figures schematic wiring clean
 
 all: check
 
@@ -105,23 +105,25 @@ distortion: layout model
 	done
 
 # datasheet tables, from the copies that the signoff target keeps in build/datasheet
-# every bench of the two models configurations again on the schematics, for the wiring table
+# every bench of the two models configurations outside sign-off, on the extracted leaves (figures)
+# and on the schematics (schematic), for the wiring table
 MODELS_CONFIGS := romad romad_crossings
-schematic: layout model
+figures schematic: layout model
 	for name in $(MODELS_CONFIGS); do \
 		benches=$$(grep -A1 '^\[\[bench\]\]' signoff/$$name.toml | sed -n 's/^name = "\(.*\)"/\1/p'); \
-		$(SIGNOFF) sim signoff/$$name.toml $$benches --schematic -j $(or $(JOBS),8) --out build/schematic/$$name | tail -1; \
+		$(SIGNOFF) sim signoff/$$name.toml $$benches $(if $(filter schematic,$@),--schematic) -j $(or $(JOBS),8) \
+			--out build/$@/$$name | tail -1; \
 	done
 
-# each row on the extracted leaves (the last make signoff) beside the schematics (make schematic)
+# each row on the extracted leaves beside the schematics, from make figures and make schematic
 wiring:
 	$(PYTHON) doc/wiring_table.py $(foreach name,$(MODELS_CONFIGS),--config signoff/$(name).toml \
-		build/datasheet/$(name).values.csv build/schematic/$(name)/spec/values.csv) --out doc/wiring_rows.rst
+		build/figures/$(name)/spec/values.csv build/schematic/$(name)/spec/values.csv) --out doc/wiring_rows.rst
 
 datasheet:
 	$(PYTHON) doc/datasheet_table.py \
 		--values signoff/romad.toml build/datasheet/romad.values.csv \
-		--values signoff/romad_core.toml build/datasheet/romad_core.values.csv \
+		$(foreach leaf,romad_core romad_stage2 romad_bias romad_pd romad_fb,--values signoff/$(leaf).toml build/datasheet/$(leaf).values.csv) \
 		--crossings signoff/romad_crossings.toml build/datasheet/romad_crossings.values.csv
 
 # datasheet plots: one folder a run under build/plots, two simulations at a time on one thread each.

@@ -439,3 +439,53 @@ resistors' psdm (psdm.1) and moved up by 0.2 um. When M6's drain track moved to 
 fingers, it sat above the track of M5's lowest row, and the out riser, which started at M6's
 track, no longer reached that row: LVS found its drains on a net of their own. The riser now
 spans every drain track.
+
+The bias drawn: mirror fingers in another bin
+---------------------------------------------
+
+romad_bias's PMOS mirror was first drawn interdigitated, MP1 and MP2 as eight fingers of
+W = 2.5 um in A B A B B A B A. A finger that narrow falls in another bin of pfet_01v8's model, so
+the reference no longer matched the W = 20 um units that copy vbp: vbp at ss_cold rose by 29 mV,
+the driver's supply current fell from 212.6 to 132.9 uA, and the wake at ss_cold took 2107 ns
+against its 2000 ns limit. Even W = 10 um fingers, in the same bin, moved the supply current by 3%.
+MP1 and MP2 are now one W = 20 um finger each, side by side on a shared source between dummies of
+the same size. M1 and M2's full drain straps beside the vbn gates put 16.8 fF between vbn and vbp
+and slowed the start at ss, 1.62 V, 85 C by 10 ns; their drains are contacted over the top fifth
+of the fingers, which leaves 7.2 fF and 1.9 ns.
+
+Release before the bias had settled
+-----------------------------------
+
+With stage 2 at 240 uA the release came before the bias was within 5% of its final current at
+ff_hot (4.5% off), at ss, 1.62 V, 85 C (5.0%) and with low passives there (7.4%), and the release
+itself pushed the bias further out, by 0.6 to 0.9%: when the o1 precharge switch opened, the
+drain of the 20 uA precharge source jumped to vdd and lifted vbp by 2.6 mV through its gate. The
+precharge source now has its own gate, pg, a copy of vbp that an NMOS switch driven by hold lets
+go of just before the precharge switch opens; a PMOS switch on pdb holds pg at vdd in power-down.
+The push is gone at every corner and crossing, and the vbp excursion at the release fell from 17.1
+to 5.7 mV. A local copy of vbp fed with 1 uA from vbn lagged the wake, and at ss, 1.62 V, 85 C with
+low passives left o1 at 0.31 V at the release. A 20% larger MIM timer met the release but followed
+the capacitor corner, which the bias settling does not, and took the wake at ss_cold towards
+1613 ns. The timer is now the gate of an nfet_01v8 of W = L = 8.6 um, which tracks the bias across
+the passive corners: the release comes at least 53.7 ns after the bias is within 5% at every
+corner and crossing (release bench, drawn block).
+
+DRC and LVS of the other leaves
+-------------------------------
+
+Each of romad_bias, romad_fb and romad_pd first failed LVS on its wire-load capacitors, which a
+drawn block must lose. In romad_pd the via2 and via3 stacks left metal 3 pads of 0.16 um2 (m3.6),
+a metal 4 strap sat 0.3 um from a MIM's wide top plate (m4.5), and the o1 riser started above one
+well's o1 track, so that track's drain was left on a net of its own.
+
+Command benches on the core alone
+---------------------------------
+
+The trim and model benches are commands of cell romad_core, so signoff handed them the core's
+netlist alone, and they included the other leaves from cells/. Once those were drawn, every row
+of the two benches still ran on their schematics while the deck benches ran on their extraction:
+the model bench read Cc as 2.540 pF at tt where the stage2 deck read 2.616 pF. Their cell now
+lists the five leaves, so the netlist holds every leaf as extracted, the benches include only the
+two levels above, and the model bench stops on a netlist that lacks a leaf. A first try that kept
+the included schematics beside the extracted leaves defined each leaf twice, and ngspice took
+parts of both (settle_error_pct 9.16% against 8.84%).

@@ -212,7 +212,7 @@ def compare(folder, header, netlist, cells, card):
     records = {}
     times = {}
     for name, circuit in (("settle_transistors", decks.transistors(header, netlist, cells)),
-                          ("settle_model", decks.model(header, cells, card))):
+                          ("settle_model", decks.model(header, netlist, card))):
         found = run(folder, name, decks.settle(circuit, name))
         rise, fall = need(found, ("settle_rise_ns", "settle_fall_ns"), name)
         times[name] = max(rise, fall)
@@ -254,8 +254,9 @@ def inputs(options):
     if options.vdd is None:
         raise BenchError("no supply given ($SIGNOFF_VDD)")
     cells = [existing(cell, "cell file") for cell in options.cells]
-    if not any(cell.name == "romad_fb.spice" for cell in cells):
-        raise BenchError("the cells hold no romad_fb.spice, which the model's divider needs")
+    missing = decks.missing_leaves(netlist)
+    if missing:
+        raise BenchError(f"the netlist {netlist} defines no {', '.join(missing)}: the bench's cell must list the five leaves")
     return header, netlist, osdi, inl_deck, Path(options.dir).resolve(), options.vdd, cells
 
 
@@ -269,11 +270,11 @@ def main(argv=None):
         card = folder / "romad_fit.lib"
         write_card(card, parameters)
         transistors, model = compare(folder, header, netlist, cells, card)
-        found = run(folder, "wake_model", decks.wake(decks.model(header, cells, card)))
+        found = run(folder, "wake_model", decks.wake(decks.model(header, netlist, card)))
         (extra["wake_model_ns"],) = need(found, ("wake_ns",), "wake_model")
 
         # the inl stimulus again, on the model: its distance against the transistors'
-        _, extra["inl_model_uv"], model_distance, model_settled = inl_run(folder, "inl_model", decks.model_head(header, cells, card), inl_deck)
+        _, extra["inl_model_uv"], model_distance, model_settled = inl_run(folder, "inl_model", decks.model_head(header, netlist, card), inl_deck)
         model_levels = model_settled[:, 0]
         if model_levels.shape != levels.shape or np.max(np.abs(model_levels - levels)) > 1e-6:
             raise BenchError("the inl levels of the model are not those of the transistors")
@@ -281,7 +282,7 @@ def main(argv=None):
 
         # the model's record, and with --sine a shorter one of the transistors as its check
         distortion = {}
-        records = [("model", "", decks.model(header, cells, card), 16)]
+        records = [("model", "", decks.model(header, netlist, card), 16)]
         if options.sine:
             records.append(("transistors", "transistors_", decks.transistors(header, netlist, cells), 4))
         for name, prefix, circuit, periods in records:

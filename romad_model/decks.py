@@ -1,5 +1,6 @@
 """ngspice decks of the model bench: the block runs that give the parameters, and the stimuli it shares."""
 
+import re
 from pathlib import Path
 
 from .spice import BenchError
@@ -9,6 +10,7 @@ INL_DECK = "benches/inl.sp"
 STAGE2_DECK = "benches/stage2.sp"
 
 TRIM_PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+LEAVES = ("romad_bias", "romad_core", "romad_stage2", "romad_pd", "romad_fb")
 
 # The operating point is solved at the default tolerance and the transient after its second time
 # point at reltol 1e-6, as in the inl bench: ngspice applies an option to the task of the .tran line,
@@ -51,12 +53,18 @@ def _head(title, header, netlist, cells):
     return "\n".join(lines) + "\n"
 
 
-def _divider(cells):
-    return next(cell for cell in cells if str(cell).endswith("romad_fb.spice"))
-
 
 def _trim_sources():
     return "".join(f"V{pin} {pin} 0 0\n" for pin in TRIM_PINS)
+
+
+def missing_leaves(netlist):
+    """The leaves that a netlist does not define."""
+    try:
+        text = Path(netlist).read_text().lower()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist {netlist}: {error.strerror}") from None
+    return [leaf for leaf in LEAVES if not re.search(rf"^\.subckt\s+{leaf}\s", text, re.M)]
 
 
 def transistor_head(header, netlist, cells):
@@ -64,10 +72,10 @@ def transistor_head(header, netlist, cells):
     return _head("transistors", header, netlist, cells)
 
 
-def model_head(header, cells, card):
-    """A romad made of the fitted card at the place of romad_amp and the kit's divider."""
+def model_head(header, netlist, card):
+    """A romad made of the fitted card at the place of romad_amp and the leaves' divider."""
     pins = " ".join(TRIM_PINS)
-    return (f'* romad model bench: model\n.include "{header}"\n.include "{_divider(cells)}"\n.include "{card}"\n'
+    return (f'* romad model bench: model\n.include "{header}"\n.include "{netlist}"\n.include "{card}"\n'
             f".subckt romad vdd vss vin vout pd {pins}\nXamp vdd vss vin inn vout pd {pins} romad_fit\n"
             f"Xfb vout inn vss romad_fb\n.ends romad\n")
 
@@ -81,9 +89,9 @@ def transistors(header, netlist, cells):
     return _dut(transistor_head(header, netlist, cells))
 
 
-def model(header, cells, card):
+def model(header, netlist, card):
     """The same, with the model in romad."""
-    return _dut(model_head(header, cells, card))
+    return _dut(model_head(header, netlist, card))
 
 
 def bench_deck(path, head):

@@ -9,19 +9,18 @@ from pathlib import Path
 from .ngspice import LIBRARY, Session, write_deck
 from .search import Settings, TrimError, TrimSearch
 
-# signoff hands over the drawn core alone; the other leaves and the levels above come from cells/
-CELLS = ("cells/romad_bias.spice", "cells/romad_stage2.spice", "cells/romad_pd.spice", "cells/romad_fb.spice",
-         "cells/romad_amp.spice", "cells/romad.spice")
+# signoff hands over the five leaves; the two levels above come from cells/
+CELLS = ("cells/romad_amp.spice", "cells/romad.spice")
 
 
 def run_options(options):
-    """What signoff hands a command bench of cell romad_core, and the other leaves it includes itself."""
+    """What signoff hands a command bench of the five leaves, and the levels above that it includes itself."""
     environ = os.environ
     options.add_argument("--header", default=environ.get("SIGNOFF_HEADER"), help="kit header (default $SIGNOFF_HEADER)")
-    options.add_argument("--netlist", default=environ.get("SIGNOFF_NETLIST"), help="romad_core netlist (default $SIGNOFF_NETLIST)")
+    options.add_argument("--netlist", default=environ.get("SIGNOFF_NETLIST"), help="netlist of the five leaves (default $SIGNOFF_NETLIST)")
     options.add_argument("--dir", default=environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     options.add_argument("--vdd", type=float, default=environ.get("SIGNOFF_VDD"), help="supply in V (default $SIGNOFF_VDD)")
-    options.add_argument("--cells", nargs="*", default=list(CELLS), help="other leaves and upper levels to include, from the project root")
+    options.add_argument("--cells", nargs="*", default=list(CELLS), help="upper levels to include, from the project root")
     return options
 
 

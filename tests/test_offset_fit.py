@@ -164,7 +164,7 @@ def test_distance_file_missing_garbled_or_short(tmp_path):
 
 
 def test_inl_deck_shared_with_the_model_head():
-    head = decks.model_head("/kit/header.spice", [Path("/cells/romad_fb.spice")], "/run/romad_fit.lib")
+    head = decks.model_head("/kit/header.spice", "/run/cells.spice", "/run/romad_fit.lib")
     deck = decks.bench_deck(ROOT / decks.INL_DECK, head)
     bench = (ROOT / decks.INL_DECK).read_text().splitlines()
     assert deck.startswith(head)
@@ -178,6 +178,18 @@ def test_inl_deck_shared_with_the_model_head():
 
     with pytest.raises(BenchError, match="cannot read"):
         decks.bench_deck(ROOT / "benches/none.sp", head)
+
+
+def test_the_netlist_must_define_every_leaf(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    leaves = ["romad_bias", "romad_core", "romad_stage2", "romad_pd", "romad_fb"]
+    netlist.write_text("".join(f".subckt {leaf} a b\n.ends {leaf}\n" for leaf in leaves))
+    assert decks.missing_leaves(netlist) == []
+    # romad_core alone, as a bench of one cell gets it; a name that only starts like a leaf does not count
+    netlist.write_text(".SUBCKT romad_core a b\n.ends\n.subckt romad_fbx a b\n.ends\n")
+    assert decks.missing_leaves(netlist) == ["romad_bias", "romad_stage2", "romad_pd", "romad_fb"]
+    with pytest.raises(BenchError, match="cannot read"):
+        decks.missing_leaves(tmp_path / "none.spice")
 
 
 def test_input_difference_is_the_model_leak_over_its_gm1():
