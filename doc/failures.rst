@@ -487,5 +487,6 @@ of the two benches still ran on their schematics while the deck benches ran on t
 the model bench read Cc as 2.540 pF at tt where the stage2 deck read 2.616 pF. Their cell now
 lists the five leaves, so the netlist holds every leaf as extracted, the benches include only the
 two levels above, and the model bench stops on a netlist that lacks a leaf. A first try that kept
-the included schematics beside the extracted leaves defined each leaf twice, and ngspice took
-parts of both (settle_error_pct 9.16% against 8.84%).
+the included schematics beside the extracted leaves defined each leaf twice without an error, and
+its figures differed from the run with each leaf defined once (settle_error_pct 9.16% against
+8.84% at tt).

@@ -23,12 +23,12 @@ for source in sources:
     leaf.copy_tree(part.top_cell())
     box = leaf.dbbox()
     top.insert(db.DCellInstArray(leaf.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-    top.shapes(names).insert(db.DText(leaf.name, db.DTrans(x, -6.0), 3.0, 0))
+    top.shapes(names).insert(db.DText(leaf.name, db.DTrans(x, -8.0), 3.0, 0))
     x += box.width() + GAP
 box = top.dbbox()
 
 # title above the drawing
-height = box.height() * 0.035
+height = max(box.height(), box.width() / 3) * 0.035
 title = "generated from the GDS by layout/render.py"
 top.shapes(names).insert(db.DText(title, db.DTrans(box.left, box.top + height * 0.6), height, 0))
 
@@ -56,6 +56,6 @@ for layer in view.each_layer():
         layer.visible = True
         layer.fill_color = layer.frame_color = 0x000000
 view.max_hier()
-view.zoom_box(db.DBox(box.left, box.bottom, box.right, box.top + height * 2.2).enlarged(box.width() * 0.02, box.height() * 0.02))
-ratio = (box.top + height * 2.2 - box.bottom) / box.width()
+view.zoom_box(db.DBox(box.left, box.bottom, box.right, box.top + height * 2.2).enlarged(box.width() * 0.02, box.height() * 0.06))
+ratio = (box.top + height * 2.2 - box.bottom) * 1.12 / (box.width() * 1.04)
 view.save_image(target, WIDTH, int(WIDTH * ratio))
