@@ -234,14 +234,21 @@ def bench_folder(out, bench, corner, config=CONFIG):
     return folder
 
 
-def core_words(out):
-    """Whether the run simulated the drawn core extracted, from the netlists that signoff handed over."""
+LEAVES = ("romad_core", "romad_stage2", "romad_bias", "romad_pd", "romad_fb")
+
+
+def netlist_words(out):
+    """Which leaves the run simulated extracted, from the netlists that signoff handed over."""
     netlists = Path(out) / "netlists"
-    if (netlists / "romad_core.spice").is_file():
-        return "romad_core extracted"
-    if (netlists / "romad_core.schematic.spice").is_file():
-        return "romad_core schematic"
-    return "romad_core netlist unknown"
+    drawn = [leaf for leaf in LEAVES if (netlists / f"{leaf}.spice").is_file()]
+    plain = [leaf for leaf in LEAVES if (netlists / f"{leaf}.schematic.spice").is_file()]
+    if len(drawn) == len(LEAVES):
+        return "every leaf extracted"
+    if drawn:
+        return f"{', '.join(drawn)} extracted, the rest schematic"
+    if plain:
+        return "schematics"
+    return "leaf netlists unknown"
 
 
 def sources(root=ROOT):
@@ -291,7 +298,7 @@ def plot_settle(runs, out):
         top.plot(time[shown] * 1e9, vout[shown], color=COLORS[corner], lw=1, label=label)
         bottom.plot(time[shown] * 1e9, (vout[shown] - final) * 1e6, color=COLORS[corner], lw=1)
         bottom.axvline((STEP_S + settle) * 1e9, color=COLORS[corner], lw=0.6, ls=":")
-        words.append(core_words(run))
+        words.append(netlist_words(run))
     bottom.axhspan(-BAND_V * 1e6, BAND_V * 1e6, color="0.85")
     bottom.set_ylim(-800, 800)
     top.set_ylabel("vout (V)")
@@ -321,7 +328,7 @@ def plot_loop(runs, out):
     bottom.set_xlabel("frequency (Hz)")
     top.legend(fontsize=7)
     top.set_title("Loop gain at gain 2 with 4 pF, tt", fontsize=9)
-    finish(fig, out / "loop.png", f"{command('loop', 'tt', run)}; {core_words(run)}; {sources()}")
+    finish(fig, out / "loop.png", f"{command('loop', 'tt', run)}; {netlist_words(run)}; {sources()}")
 
 
 def plot_wake(runs, out):
@@ -349,7 +356,7 @@ def plot_wake(runs, out):
     bottom.set_xlim(-200, 2200)
     middle.legend(fontsize=7, loc="center right")
     top.set_title("Wake from power-down, tt", fontsize=9)
-    finish(fig, out / "wake.png", f"{command('wake', 'tt', run)}; {core_words(run)}; {sources()}")
+    finish(fig, out / "wake.png", f"{command('wake', 'tt', run)}; {netlist_words(run)}; {sources()}")
 
 
 def plot_samples(trim_run, out, name, series, limit, ylabel, title):
@@ -364,7 +371,7 @@ def plot_samples(trim_run, out, name, series, limit, ylabel, title):
     axis.set_ylabel(ylabel)
     axis.legend(fontsize=7)
     axis.set_title(f"{title}, {len(parts)} samples, tt", fontsize=9)
-    caption = f"{command('trim', 'tt', trim_run, f' --samples {len(parts)}')}; {core_words(trim_run)}; {sources()}"
+    caption = f"{command('trim', 'tt', trim_run, f' --samples {len(parts)}')}; {netlist_words(trim_run)}; {sources()}"
     finish(fig, out / name, caption)
 
 
@@ -399,7 +406,7 @@ def plot_noise(runs, out):
     title = "Output noise density at vout, mid-scale, tt"
     axis.set_title(title + (f", {total:.1f} uV rms to 1 GHz" if total is not None else ""), fontsize=9)
     axis.grid(True, which="both", lw=0.3, color="0.85")
-    finish(fig, out / "noise.png", f"{command('noise', 'tt', run)}; {core_words(run)}; {sources()}")
+    finish(fig, out / "noise.png", f"{command('noise', 'tt', run)}; {netlist_words(run)}; {sources()}")
 
 
 def plot_inl(runs, out, crossing):
@@ -411,7 +418,7 @@ def plot_inl(runs, out, crossing):
             vin, distance, (at, worst) = read_inl_run(bench_folder(run, "inl", corner, config))
             label = f"{corner}{kind}, {abs(worst):.1f} uV at {at:.2f} V"
             axis.plot(vin, distance, ".-", color=COLORS.get(corner, "tab:purple"), lw=1, ms=3, label=label)
-            words.append(core_words(run))
+            words.append(netlist_words(run))
         axis.axhspan(-INL_LIMIT_UV, INL_LIMIT_UV, color="0.88")
         axis.axhline(0, color="0.5", lw=0.6)
         axis.set_ylabel("vout - line (uV)")
@@ -434,7 +441,7 @@ def plot_model(model_run, out):
     bottom.set_xlabel("time (ns)")
     top.legend(fontsize=7)
     top.set_title("Settling of the model against the transistors, tt", fontsize=9)
-    finish(fig, out / "model.png", f"{command('model', 'tt', model_run)}; {core_words(model_run)}; {sources()}")
+    finish(fig, out / "model.png", f"{command('model', 'tt', model_run)}; {netlist_words(model_run)}; {sources()}")
 
 
 def main(argv=None):

@@ -292,3 +292,17 @@ def test_sources_skip_document_commits(tmp_path):
     assert plots.sources(tmp_path) == f"sources {circuit}"
     (tmp_path / "cells/romad_core.spice").write_text("* core, changed\n")
     assert plots.sources(tmp_path) == f"sources {circuit} dirty"
+
+
+def test_netlist_words(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    assert plots.netlist_words(tmp_path) == "leaf netlists unknown"
+    for leaf in plots.LEAVES:
+        (netlists / f"{leaf}.schematic.spice").write_text("*\n")
+    assert plots.netlist_words(tmp_path) == "schematics"
+    (netlists / "romad_core.spice").write_text("*\n")
+    assert plots.netlist_words(tmp_path) == "romad_core extracted, the rest schematic"
+    for leaf in plots.LEAVES:
+        (netlists / f"{leaf}.spice").write_text("*\n")
+    assert plots.netlist_words(tmp_path) == "every leaf extracted"
