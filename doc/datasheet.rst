@@ -10,13 +10,15 @@ constant-gm bias makes 1/gm5 track Rz, so the compensation zero stays in the lef
 every corner. Between conversion bursts the driver sleeps in power-down, and after pd falls a
 timer charged from the bias releases the output once the bias is close to its final current.
 
-The first stage (romad_core) is drawn, and every figure below was simulated with the netlist
-extracted from that drawing. The other four blocks are schematic.
+Every block is drawn by its own script, and every figure below was simulated with the netlists
+extracted from those drawings.
 
-.. image:: romad_core.png
-   :width: 320
+.. image:: romad_leaves.png
+   :width: 640
 
-The drawn romad_core, 75.7 by 83.4 um, rendered from its GDS by ``make picture``.
+The five drawn leaves, rendered from their GDS by ``make picture``: romad_core (75.7 by 83.4 um),
+romad_stage2 (93.6 by 81.4 um), romad_bias (69.7 by 26.3 um), romad_pd (76.2 by 79.2 um) and
+romad_fb (68.3 by 21.9 um).
 
 Pins
 ----
@@ -93,16 +95,17 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 Electrical characteristics
 --------------------------
 
-The table is generated from the values that ``make check`` leaves (``signoff run`` on the three
-configurations), here the CI run (``make check`` in a fresh clone) of the sources at commit 15e4a30. Each row is defined
-by its ``about`` text in signoff/romad.limits.toml, signoff/romad.toml and signoff/romad_core.toml.
+The table is generated from the values of ``make figures`` (every bench of signoff/romad.toml and
+signoff/romad_crossings.toml with the five leaves extracted, the simulations that ``signoff run``
+makes in CI) on the sources of commit 5915b48, and of ``signoff run`` on each leaf's own
+configuration. Each row is defined by its ``about`` text in signoff/romad.limits.toml,
+signoff/romad.toml and the leaves' configurations.
 
 Min and max are taken over tt, ss_cold and ff_hot, or over the mismatch samples where a row has
 them. Typ is the tt figure, or for a row with samples the median of the samples. The worst crossing
 is the figure nearest its limit over the crossings below. E marks a row whose run simulated the
-netlist extracted from the drawn romad_core, with the four other blocks schematic (they are not
-drawn); S would mark a row run on schematics alone, and none is. The run column names the
-configuration, the bench and the corners.
+netlists extracted from the drawn leaves; S would mark a row run on schematics alone, and none is.
+The run column names the configuration, the bench and the corners.
 
 .. include:: datasheet_rows.rst
 
@@ -115,8 +118,8 @@ three corners and at every crossing since the first stage was balanced and the w
 matched to the new pair's well (40.3 dB at worst, ss, 1.62 V, -40 C, low passives).
 
 The project's rows phase_margin_budget (58 deg) and settle_time_budget (360 ns) keep room over the
-specification's phase margin and settling for the wiring of the blocks still to be drawn, and
-overload_recovery holds the recovery from an input at vss or vdd, stepped back to mid-scale after
+specification's phase margin and settling for the wiring between the blocks, which the macro
+adds, and overload_recovery holds the recovery from an input at vss or vdd, stepped back to mid-scale after
 2 us, to one acquisition (400 ns). All three are met at every corner and crossing.
 
 Crossings
@@ -161,10 +164,9 @@ vout minus its end-point line against vin at tt, ss_cold and ff_hot (upper panel
 fs_hot_low crossing (lower panel), with the limit shaded. The runs are ``signoff sim
 signoff/romad.toml inl --corner C -j 1 --out build/plots/inl_C`` for C = tt, ss_cold and ff_hot and
 ``signoff sim signoff/romad_crossings.toml inl --corner fs_hot_low -j 1 --out
-build/plots/inl_fs_hot_low`` (``make plots``), on the sources of commit 151fa39 (the circuit of
-commit 15e4a30) with romad_core extracted. fs_hot_low is the crossing where the transfer bowed
-most before the first stage was balanced (28.1 uV now); the worst crossing is now ss, 1.62 V,
--40 C, low passives (28.9 uV).
+build/plots/inl_fs_hot_low`` (``make plots``), on the sources of commit 5915b48 with every leaf
+extracted. fs_hot_low is the crossing where the transfer bowed most before the first stage was
+balanced (24.2 uV now); the worst crossing is now ss, 1.62 V, -40 C, low passives (29.1 uV).
 
 The first stage is balanced (x within 24 mV of o1 at every corner and crossing), so both
 pair devices keep their V_SD over the input range. Before the balance the same bench gave 447 uV
@@ -179,8 +181,8 @@ vss and o1 at the gate voltage of M5 until the release timer fires. The clamps t
 together, and vout rises once to its final value. The converter must not sample before 2 us after
 pd falls.
 
-The times below are from the wake bench of the same CI run (sources of commit 15e4a30),
-with the bias current taken from the voltage on Rs.
+The times below are from the wake bench of the same run (make figures, sources of commit
+5915b48), with the bias current taken from the voltage on Rs.
 
 .. list-table::
    :header-rows: 1
@@ -190,30 +192,33 @@ with the bias current taken from the voltage on Rs.
      - ss_cold (ns)
      - ff_hot (ns)
    * - bias within 5% of its final current
-     - 663
-     - 925
-     - 543
+     - 674
+     - 941
+     - 522
    * - release of the clamps on x, o1 and vout
-     - 725
-     - 1052
-     - 524
+     - 813
+     - 1094
+     - 639
    * - vout within 160 uV of final, vin 0.25 V
-     - 991
-     - 1424
-     - 805
+     - 1082
+     - 1479
+     - 924
    * - vout within 160 uV of final, vin 0.65 V
-     - 1088
-     - 1511
-     - 856
+     - 1193
+     - 1574
+     - 978
    * - converter may sample
      - 2000
      - 2000
      - 2000
 
-At ff_hot the bias is within 4.5% of its final current at the release, and the release itself
-moves it back over 5% for 19 ns, so the bias time there reads after the release. The larger M6
-of the margins loads vbp more and slowed the bias (488 ns at ff_hot before); the release timer is
-re-sized when romad_pd is drawn.
+The release timer is the gate of an nfet_01v8 charged by a tenth of the bias unit, so its
+capacitance follows the transistors, as the bias's settling does, and not the MIM corner. The
+release comes after the bias is within 5% of its final current at every corner and crossing, and
+the release no longer moves the bias back out: the o1 precharge source has its own copy of vbp,
+which lets go just before its switch opens. signoff/romad_pd.toml holds this on the drawn block
+(release row, at most 1600 ns, charged as failed when the bias is not within 5% from the release
+on).
 
 A pd pulse of any length discharges the timer and parks the bias, so a new wake always starts from
 the same state. The rows park_time, wake_after_pulse and wake_after_rewake (mode bench) give the
@@ -237,9 +242,10 @@ trim5 gives the sign and trim4 to trim0 the magnitude, from 0 to 31.
    * - all low
      - code zero, no correction
 
-One code moves the input-referred offset by 323 to 373 uV, and the full 31 codes by at least
-10.53 mV in the weaker sign (``signoff sim signoff/romad.toml trim --corner tt --samples 30
---out build/plots/trim_tt``, 30 samples). The production procedure is the one in Production trim,
+One code moves the input-referred offset by 316 to 388 uV (neighbouring codes measured in the
+search, over the 30 samples), and the full 31 codes by at least 10.50 mV in the weaker sign
+(``signoff sim signoff/romad.toml trim --corner tt --samples 30 --out build/plots/trim_tt``, 30
+samples, every leaf extracted). The production procedure is the one in Production trim,
 How it works:
 
 1. Set code zero and measure vout at vin 0.25 V and 0.65 V. The offset is the input-referred
@@ -251,16 +257,16 @@ How it works:
 4. Measure the codes one step either side of the result and keep the code with the smallest
    magnitude of Vos.
 
-A part takes 10 to 12 steps. For example, sample 14 of that run, with -2.09 mV at code zero,
-tries +16, +8, +4, +6 and +5, and keeps +6 (+2.7 uV), against +5 (-337 uV) and +4 (-698 uV). ``python3 -m
+A part takes 10 to 11 steps. For example, sample 14 of that run, with -0.73 mV at code zero,
+tries +16, +8, +4, +2 and +3, and keeps +2 (-12.6 uV), against +3 (+335 uV) and +1 (-378 uV). ``python3 -m
 romad_trim`` runs this procedure on one part in ngspice, and signoff runs it as the trim bench on
 every mismatch sample, which gives the rows offset_sigma, trimmed_offset and trim_range.
 
 Plots
 -----
 
-Each plot names in its bottom line the ``signoff sim`` run that made it, its corner, that romad_core
-was extracted, and the last commit that changed the simulated sources ("dirty" when the work tree
+Each plot names in its bottom line the ``signoff sim`` run that made it, its corner, which leaves
+were extracted, and the last commit that changed the simulated sources ("dirty" when the work tree
 differed from it).
 ``make plots`` makes them all again with doc/plots.py.
 
@@ -295,7 +301,7 @@ The output noise density at mid-scale at tt, whose integral to 1 GHz is the nois
 .. image:: plots/model.png
 
 The settle bench's stimulus through the Verilog-A model and through the transistors at tt, and
-their difference. The model settles in 291.3 ns against 267.8 ns (row model_agreement).
+their difference. The model settles in 292.4 ns against 268.7 ns (row model_agreement).
 
 Behavioural model and distortion
 --------------------------------
@@ -308,9 +314,10 @@ the model bench (``python3 -m romad_model``), which writes them as a subcircuit 
 into its run folder. The README lists the parameters and where each comes from.
 
 A 10 kHz sine over the whole output range at gain 2 into 4 pF gives the following. The model's
-figures at the three corners are from the CI run, the transistor check at tt and fs_hot_low from
-``make distortion`` (Runs outside CI), both on the sources of commit 15e4a30. The model runs 16
-periods, the transistors 4 as its check.
+figures at the three corners are from ``make figures`` on the sources of commit 5915b48, with every
+leaf extracted. The fs_hot_low column and the transistor check at tt are from ``make distortion``
+(Runs outside CI) on the sources of commit 15e4a30, with the core alone extracted; that target was
+not run again on the drawn leaves. The model runs 16 periods, the transistors 4 as its check.
 
 .. list-table::
    :header-rows: 1
@@ -321,9 +328,9 @@ periods, the transistors 4 as its check.
      - ff_hot
      - fs_hot_low
    * - THD, model (dB)
-     - -89.9
-     - -84.7
-     - -93.5
+     - -89.6
+     - -84.4
+     - -93.2
      - -87.2
    * - THD, transistors (dB)
      - -93.2

@@ -310,8 +310,9 @@ The circuit with its core drawn, its model and its datasheet was run against cas
 of the project ran then: a closed-loop sweep of vout over the input range, the 10 kHz sine at the
 hot crossings and further mismatch draws (N rows), and the plan revised for them was read again
 (V rows). Figures after the fix are from the CI run of commit f136807, extracted core, unless named
-otherwise. N5 and V1 (probes of stage 2 by device) and V2 (the macro's hierarchy) belong to the
-drawing of the other leaves and are not covered here.
+otherwise. N5 and V1 (probes of stage 2 by device) were fixed with the drawing of the other
+leaves; their rows name the runs of that work. V2 (the macro's hierarchy) belongs to the drawing
+of the macro and is not covered here.
 
 .. list-table::
    :header-rows: 1
@@ -356,6 +357,34 @@ drawing of the other leaves and are not covered here.
        on the schematic).
      - psrr bench: 50.2, 44.0 and 50.9 dB; crossings 42.4 dB at worst (sf, 1.98 V, -40 C),
        52.3 dB at fs, 1.62 V, 85 C. Fixed.
+   * - N5
+     - loop.sp saved gm5, gds and vdsat of M5 and M6 and Rz's and Cc's values by instance name, and
+       the model bench named the same four devices; extraction of stage 2 renumbers them, so the
+       rz_gm5 rows, the model bench and the trim-sign fault would be voided at every corner
+     - serious
+     - benches/stage2.sp works through the nets o1, z and out of copies of stage 2 on the driver's
+       vbp, each with its own supply: Rz from the current of 10 mV between z and o1, gm5 from
+       out's current at o1 0.5 mV either side with out held, M6's current from the copy's supply
+       and Cc from z's current at 1 MHz with o1 and out held. The loop deck names no device, and
+       the model bench runs the stage2 deck for gm5, Rz, Cc and M6's current. Each drawn leaf
+       labels the nets that decks probe (z, rs, hold, timer). No deck or script names a device
+       inside a drawn block.
+     - stage2 deck against the old device probes at tt on the schematics (Runs outside CI, Stage
+       2 through its nets): gm5, M6's current and Rz gm5 within 0.2%; at ss_cold the net Rz is
+       2.7% under the device figure, which ignored Rz's temperature coefficient. Loop and model
+       benches with every leaf extracted (make figures, sources of commit 5915b48): the model
+       bench at the three corners, settle_error_pct 8.8% at tt. Fixed.
+   * - V1
+     - once stage 2 is extracted, the loop deck's vectors for Rz, Cc, M5 and M6 are missing and the
+       rz_gm5 rows cannot be computed
+     - serious (the same fault as N5)
+     - N5's stage2 deck; rows rz_gm5_low and rz_gm5_high keep their names and limits and take
+       stage2.rz_gm5_low and stage2.rz_gm5_high.
+     - Extracted against schematic at tt: 1.351 against 1.350 and 1.251 against 1.251 (make
+       figures and make schematic, sources of commit 5915b48). Over the corners and crossings the
+       rows hold: 1.232 to 1.412 and 1.117 to 1.324. By the net figures, which carry Rz's
+       temperature coefficient, the high row's least value (ss, 1.62 V, -40 C, low passives) is
+       10.7% under its new tt value, against the 10% that its limits were drawn from. Fixed.
    * - V3
      - a mirror at M5's length and density is the L = 1 mirror that failed the DC gain, and
        dropping its degeneration costs noise and offset

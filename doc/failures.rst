@@ -418,7 +418,8 @@ bias recovered, with a time constant of about 115 ns, vout stood up to 240 uV pa
 value. On the schematic, 28 fF from out to vbp alone gave 435 ns, while the other added
 capacitances of the extraction (80 fF from o1 to out, 107 fF from out to z and 124 fF from o1 to
 vss) moved the settling by under 8 ns each. M6's drains are now contacted over their top 2.5 um
-only, away from the gate bar, which leaves 5.4 fF, and the settling at ss_cold is 315 ns.
+only, away from the gate bar, which leaves 5.4 fF, and the settling at ss_cold is 315 ns with the
+core and stage 2 extracted (signoff sim of the settle bench).
 
 Metal 4 over a MIM capacitor
 ----------------------------
@@ -463,12 +464,13 @@ drain of the 20 uA precharge source jumped to vdd and lifted vbp by 2.6 mV throu
 precharge source now has its own gate, pg, a copy of vbp that an NMOS switch driven by hold lets
 go of just before the precharge switch opens; a PMOS switch on pdb holds pg at vdd in power-down.
 The push is gone at every corner and crossing, and the vbp excursion at the release fell from 17.1
-to 5.7 mV. A local copy of vbp fed with 1 uA from vbn lagged the wake, and at ss, 1.62 V, 85 C with
+to 5.8 mV at worst (wake bench, every leaf extracted, make figures on the sources of commit 5915b48). A local copy of vbp fed with 1 uA from vbn lagged the wake, and at ss, 1.62 V, 85 C with
 low passives left o1 at 0.31 V at the release. A 20% larger MIM timer met the release but followed
 the capacitor corner, which the bias settling does not, and took the wake at ss_cold towards
 1613 ns. The timer is now the gate of an nfet_01v8 of W = L = 8.6 um, which tracks the bias across
 the passive corners: the release comes at least 53.7 ns after the bias is within 5% at every
-corner and crossing (release bench, drawn block).
+corner and crossing (release bench with romad_pd drawn and the other leaves schematic, signoff sim
+at each corner and crossing).
 
 DRC and LVS of the other leaves
 -------------------------------

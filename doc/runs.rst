@@ -397,6 +397,63 @@ its final value) now reads up to 60 ns after the release of the clamps at 9 of t
 and crossings: at ff_hot the bias is within 4.5% at the release and the release moves it back
 over 5% for 19 ns. Every wake row is met; the release timer is re-sized when romad_pd is drawn.
 
+Every row on the extracted leaves
+---------------------------------
+
+``make figures`` runs every bench of signoff/romad.toml and signoff/romad_crossings.toml with the
+five leaves extracted, as CI does, and ``make schematic`` the same benches on the schematics;
+``make wiring`` sets each row's two figures side by side in doc/wiring_rows.rst, with its margin
+on the schematics (the distance to its nearest limit) and a mark where the wiring moved it by more
+than a tenth of that margin. Both runs are on the sources of commit 5915b48. Every row of the
+specification and of the project holds on the extracted leaves at every corner and crossing,
+except the noise row at ff_hot and the two stretch rows, which are listed in signoff/pending
+(217.9 uV at ff_hot, 181.7 and 147.4 uV at tt and ss_cold; drift -5.4 to 7.5 uV/C, 12 of 30
+outside; the noise over 200 uV at four crossings). The marked rows, by cause:
+
+- phase_margin and phase_margin_budget, 1.1 to 1.9 deg lower at every corner and crossing. The
+  wiring adds to Cc (80 fF between o1 and out in stage 2, 44 fF of metal 4 over Cc) and to the
+  second pole at o1 (124 fF to vss). The least is 62.3 deg (ss, 1.62 V, -40 C, low passives),
+  against 58 and 55 deg.
+- settle_time and settle_time_budget, 13 to 50 ns slower at tt, at 85 C and where the passives run low,
+  14 to 21 ns faster where they run high. The most, 50 ns, is at ss, 1.62 V, -40 C, low passives,
+  where a ringing lobe of the step's response sits just under the 160 uV band (Review of the
+  balanced core, B1) and any added capacitance moves the last crossing of the band to a later
+  lobe: 283 ns against the 360 ns row. Where the passives run high the extracted core had
+  already shortened the slow tail before the other leaves were drawn; the share of each leaf there
+  was not isolated. The worst is 332.9 ns (ff, 1.98 V, -40 C, high passives).
+- wake_time, wake_after_rewake and park_time, 24 to 109 ns and 4 to 6 ns longer: the timer's
+  node carries about 25 fF of wiring in the drawn romad_pd, which delays the release, and the
+  bias lines carry the leaves' wiring. The worst wake is 1574 ns at ss_cold, against 2000 ns and
+  the 1600 ns budget.
+- bias_start, 11 to 43 ns later: the wiring on vbp and vbn in every leaf. The worst is 973.3 ns
+  at ss, 1.62 V, 85 C, high passives, against 1000 ns.
+- overload_recovery, 15 to 54 ns longer at 85 C and with low passives, 24 ns shorter at ss,
+  1.62 V, 85 C, high passives: the wiring of the clamps on o1 and vout in romad_pd. The worst is
+  391.6 ns at ss_cold, against 400 ns.
+- psrr_1mhz, -10.9 to +9.3 dB. The well replica in romad_pd is matched to the well capacitance
+  of the drawn core, which the schematic core lacks, so the schematics carry the mismatched
+  replica. The least on the extracted leaves is 40.6 dB (ss, 1.62 V, -40 C, low passives).
+- noise, 2.5 to 4.8 uV lower: the extracted Cc and its wiring (2.62 pF at tt through stage 2's
+  nets, against 2.54 pF on the schematic) narrow the loop's noise bandwidth.
+- function at ss_cold, 33 uV more (113.6 against 160 uV): the bias lines' tail after the step,
+  which the leaves' wiring on vbp lengthens.
+- rz_gm5_high at ff_hot and at sf, 1.98 V, -40 C, under 0.01: M5 drawn as
+  24.75 um fingers with their own diffusion areas moves gm5 by under 0.7%.
+- bias_overshoot_wake and bias_overshoot_start at ff, 1.98 V, -40 C, high passives and at sf,
+  1.98 V, -40 C, 2.3 to 2.6 points more: the start-up's injection into the bias's
+  wiring; at most 10.7% against 20%.
+- tail_headroom at ss, 1.62 V, -40 C, low passives, 5 mV less: the drawn core's tail fingers of
+  7.5 um against the schematic's 20 um unit, which moves the copies of vbp by a few percent.
+- trimmed_offset, trim_range, trim_range_passives and model_trim_step: the extracted core's
+  devices are drawn as more instances, each with its own mismatch, so the two runs draw different
+  samples; the worst trimmed offset lies at opposite ends (-177.1 uV on the schematics, 168.9 uV
+  extracted). The drawn trim units give a 0.49 mV smaller range (10.50 against 9 mV) and a
+  15.6 uV smaller model trim step.
+- model_agreement, 8.8% extracted against -5.3% on the schematics (row -15 to 15%): the model's
+  two poles and one zero follow the extracted loop's lead less closely; not studied further.
+
+.. include:: wiring_rows.rst
+
 Stage 2 through its nets
 ------------------------
 
