@@ -491,3 +491,36 @@ extracted core, unless named otherwise.
      - None now; the row stays pending with its four attempts. The margins took it from 236.8 to
        223.7 uV at ff_hot through gm5 alone.
      - Noise bench: 185.8, 150.1 and 223.7 uV; crossings 151.2 to 222.8 uV. Still open and listed.
+
+Planted faults on the drawn leaves
+----------------------------------
+
+Each planted fault must cost at least twice the clean design's margin on its row at some corner.
+With the five leaves extracted (CI run of commit d9426c8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - row
+     - clean, margin
+     - with the fault
+     - cost against the margin
+   * - Cf left out of romad_fb, schematic and layout script
+     - phase_margin (at least 55 deg)
+     - 66.9, 69.8 and 63.0 deg at tt, ss_cold and ff_hot; 11.9, 14.8 and 8.0 deg
+     - 50.4, 53.3 and 46.7 deg
+     - 1.4, 1.1 and 2.0 times; caught at all three
+   * - trim sign bit steered to the wrong side, schematic and layout script
+     - model_trim_step (200 to 450 uV)
+     - 373.3 uV at tt; 76.7 uV
+     - -373.3 uV
+     - 9.7 times
+   * - one pair source off the tail
+     - lvs of signoff/romad_core.toml
+     - matches
+     - fails
+     - caught by LVS
+
+The Cf fault clears twice its margin at ff_hot alone, by 0.3 deg (16.4 against 16.1 deg). At the
+other corners it still takes the phase margin under its row.

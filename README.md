@@ -68,13 +68,13 @@ Each leaf is drawn by its own klayout.db script under layout/, which places and 
 
 ![The five leaves, generated from their GDS by layout/render.py (make picture)](doc/romad_leaves.png)
 
-The areas are signoff's. Each leaf has its own configuration of kind analog (signoff/CELL.toml: DRC in KLayout and Magic, LVS, C-only extraction and one row on the block alone, at tt, ss_cold and ff_hot), and all five pass:
+The areas are signoff's, and the figures below are from the CI run of commit d9426c8. Each leaf has its own configuration of kind analog (signoff/CELL.toml: DRC in KLayout and Magic, LVS, C-only extraction and one row on the block alone, at tt, ss_cold and ff_hot), and all five pass:
 
 | configuration | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | signoff/romad_core.toml | least V_SD of the pair at vin 0.25 and 0.65 V (V) | at least 0.3 | 0.557 | 0.614 | 0.506 |
 | signoff/romad_stage2.toml | gain of stage 2 into 4 pF and the divider, o1 driven through the first stage's 330 kohm (dB) | at least 26 | 37.07 | 36.06 | 37.53 |
-| signoff/romad_bias.toml | reference current within 5% of final after a supply ramp (ns) | at most 1000 | 449 | 750 | 306 |
+| signoff/romad_bias.toml | reference current within 5% of final after a supply ramp (ns) | at most 1000 | 449 | 749 | 279 |
 | signoff/romad_pd.toml | release after the bias is within 5% of final (ns) | at most 1600 | 801 | 1073 | 631 |
 | signoff/romad_fb.toml | sigma of the divider's DC ratio over 30 samples, relative | at most 0.002 | 0.0010 | | |
 
@@ -131,7 +131,7 @@ The project adds rows of its own, from the reviews in Design review (doc/). They
 | wake after pd raised 200 ns into a wake (ns) | at most 2000 | 1135 | 1521 | 933 | | met |
 | model trim step, input-referred, with its sign (uV) | 200 to 450 | 373.3 | | | | met |
 
-The noise row misses at ff_hot after four recorded attempts (Design failures) and stays in signoff/pending with its figure, as does the trimmed drift, a stretch row. signoff/romad.toml ends SIGNOFF OPEN while the noise row is open; signoff/romad_crossings.toml and the five leaves' own configurations end SIGNOFF PASS. The three planted faults are caught: Cf left out of romad_fb, in its schematic and its layout script alike (phase_margin, 45.4 deg at ff_hot against 63.0 deg), the trim sign bit steered to the wrong side of the mirror in the schematic and the layout script alike (model_trim_step, which turns negative while LVS still matches), and one pair source off the tail (LVS in signoff/romad_core.toml).
+The noise row misses at ff_hot after four recorded attempts (Design failures) and stays in signoff/pending with its figure, as does the trimmed drift, a stretch row. signoff/romad.toml ends SIGNOFF OPEN while the noise row is open; signoff/romad_crossings.toml and the five leaves' own configurations end SIGNOFF PASS. The three planted faults are caught: Cf left out of romad_fb, in its schematic and its layout script alike (phase_margin, 46.7 deg at ff_hot against 63.0 deg), the trim sign bit steered to the wrong side of the mirror in the schematic and the layout script alike (model_trim_step, which turns negative while LVS still matches), and one pair source off the tail (LVS in signoff/romad_core.toml).
 
 The margins were restored before the other leaves were drawn, and the drawing kept them: with every leaf extracted the phase margin is at least 62.3 deg and the settling at most 333 ns at every corner and crossing, against the project's 58 deg and 360 ns. The wiring costs 1.1 to 1.9 deg of phase margin everywhere; it slows the settling by up to 50 ns where a ringing lobe sits just under the 160 uV band (ss, 1.62 V, -40 C, low passives, now 283 ns) and leaves it 14 to 21 ns faster where the passives run high (Runs outside CI, Every row on the extracted leaves).
 
