@@ -97,8 +97,8 @@ Electrical characteristics
 
 The table is generated from the values of ``make figures`` (every bench of signoff/romad.toml and
 signoff/romad_crossings.toml with the five leaves extracted, the simulations that ``signoff run``
-makes in CI) on the sources of commit 5915b48, and of ``signoff run`` on each leaf's own
-configuration. Each row is defined by its ``about`` text in signoff/romad.limits.toml,
+makes in CI) on the sources of commit 5915b48, which the CI run of commit d9426c8 gave again digit
+for digit, and of ``signoff run`` on each leaf's own configuration in that CI run. Each row is defined by its ``about`` text in signoff/romad.limits.toml,
 signoff/romad.toml and the leaves' configurations.
 
 Min and max are taken over tt, ss_cold and ff_hot, or over the mismatch samples where a row has

@@ -88,7 +88,7 @@ The converter must not sample until 2 us after pd falls. A pd pulse of any lengt
 
 ## Results
 
-Every figure below comes from one run of every bench of signoff/romad.toml and signoff/romad_crossings.toml with the five leaves extracted (`make figures` on the sources of commit 5915b48), the same simulations that `signoff run` makes in CI, and the run that the datasheet's tables are generated from. Each leaf is the netlist that Magic extracted from its drawing, with wiring capacitance; romad_amp keeps its three estimated wire loads (vbp, vbn and pdb) until it is drawn itself. E marks a row that ran on the extracted leaves, which every row did. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The last figure column is the worst of the twelve crossings of signoff/romad_crossings.toml, where the row runs there. Runs outside CI (doc/) sets every row beside its figure on the schematics.
+Every figure below comes from one run of every bench of signoff/romad.toml and signoff/romad_crossings.toml with the five leaves extracted (`make figures` on the sources of commit 5915b48), the same simulations that `signoff run` makes in CI, and the run that the datasheet's tables are generated from. The CI run of commit d9426c8 printed every one of these values again, digit for digit (its values.csv of both configurations compared with those of make figures). Each leaf is the netlist that Magic extracted from its drawing, with wiring capacitance; romad_amp keeps its three estimated wire loads (vbp, vbn and pdb) until it is drawn itself. E marks a row that ran on the extracted leaves, which every row did. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The last figure column is the worst of the twelve crossings of signoff/romad_crossings.toml, where the row runs there. Runs outside CI (doc/) sets every row beside its figure on the schematics.
 
 | row | limit | tt | ss_cold | ff_hot | crossings, worst | E/S | status |
 |---|---|---|---|---|---|---|---|
