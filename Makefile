@@ -104,7 +104,6 @@ distortion: layout model
 		$(SIGNOFF) sim build/distortion/romad_crossings_distortion.toml distortion --corner $$corner -j 1 --out build/distortion/$$corner | head -1; \
 	done
 
-# datasheet tables, from the copies that the signoff target keeps in build/datasheet
 # every bench of the two models configurations outside sign-off, on the extracted leaves (figures)
 # and on the schematics (schematic), for the wiring table
 MODELS_CONFIGS := romad romad_crossings
@@ -120,6 +119,7 @@ wiring:
 	$(PYTHON) doc/wiring_table.py $(foreach name,$(MODELS_CONFIGS),--config signoff/$(name).toml \
 		build/figures/$(name)/spec/values.csv build/schematic/$(name)/spec/values.csv) --out doc/wiring_rows.rst
 
+# datasheet tables, from the copies that the signoff target keeps in build/datasheet
 datasheet:
 	$(PYTHON) doc/datasheet_table.py \
 		--values signoff/romad.toml build/datasheet/romad.values.csv \

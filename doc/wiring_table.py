@@ -13,18 +13,15 @@ from datasheet_table import ROOT, TableError, list_table, number, read_values, r
 SHARE = 0.1
 
 
-def worst(row, values):
-    """The figure that decides the row over a set of values: the one nearest a limit, or outside it."""
-    def slack(value):
-        return min(value - row.low if row.low is not None else float("inf"),
-                   row.high - value if row.high is not None else float("inf"))
-    return min(values, key=slack)
-
-
 def margin(row, value):
     """Distance of value to the nearest limit, negative outside."""
     return min(value - row.low if row.low is not None else float("inf"),
                row.high - value if row.high is not None else float("inf"))
+
+
+def worst(row, values):
+    """The figure that decides the row over a set of values: the one nearest a limit, or outside it."""
+    return min(values, key=lambda value: margin(row, value))
 
 
 def figures(row, values):
