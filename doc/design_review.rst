@@ -453,7 +453,12 @@ extracted core, unless named otherwise.
        supply 294.2 uA at tt (Runs outside CI, Margins at every corner and crossing). Fixed. At
        ss, 1.62 V, -40 C, low passives the settling's second lobe peaks near 150 uV against the
        160 uV band, so about 0.3 pF more on o1, z or out moves that settling from 257 to about
-       306 ns; the drawing of stage 2 must be judged against it.
+       306 ns; the drawing of stage 2 must be judged against it. Again with the five leaves
+       extracted (make figures on the sources of commit 5915b48, reproduced by the CI run of
+       commit d9426c8): phase margin at least 62.3 deg and settling at most 332.9 ns at every
+       corner and crossing; that settling at ss, 1.62 V, -40 C, low passives is 283 ns. The
+       first drawing of stage 2 took the settling at ss_cold to 453 ns through 28 fF from out
+       to vbp, which the layout then removed (Design failures, Second stage drawn).
    * - B2
      - an input held at 0.9 V and stepped back to mid-scale took 586 ns to settle at ss_cold
        (overload bench later: 629 ns from vdd), more than one acquisition
