@@ -42,13 +42,13 @@ Pins
      - output
      - to the converter's sampling switch and 4 pF
    * - pd
-     - input, 1.8 V logic
+     - input, logic on vdd, high at vdd
      - 1 is power-down, and its falling edge starts the wake
    * - trim5
-     - input, static logic
+     - input, static logic on vdd, high at vdd
      - sign of the offset correction, 1 raises vout
    * - trim4 to trim0
-     - input, static logic
+     - input, static logic on vdd, high at vdd
      - magnitude of the offset correction, trim4 is the MSB
 
 Operating conditions
@@ -88,9 +88,12 @@ Operating conditions
      -
      - pF
 
-The benches drive vin through 2 kohm and the trim pins and pd from the supply level. The three
-corners of the table are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
-high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+The benches drive vin through 2 kohm, and pd and the trim pins from vdd. pd and trim5 to trim0
+must be driven between vss and vdd by logic on Romad's own supply. With trim5 high below vdd, for
+example from a separate 1.8 V logic supply, the trim5 inverter in romad_core conducts and the
+power-down current exceeds the specification's 200 nA limit at ff_hot. The three corners of the
+table are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.98 V, 85 C, resistors and capacitors low).
 
 Electrical characteristics
 --------------------------

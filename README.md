@@ -33,9 +33,9 @@ The names in parentheses are the scripts under layout/ that draw each block.
 | vss | ground | 0 V | analog ground and substrate |
 | vin | input | 0.25 to 0.65 V | non-inverting input |
 | vout | output | 0.5 to 1.3 V | to the converter's sampling switch and 4 pF |
-| pd | input | 1.8 V logic | 1 is power-down; its falling edge starts the wake |
-| trim5 | input | static logic | sign of the offset correction; 1 raises vout |
-| trim4 to trim0 | input | static logic | magnitude of the correction, trim4 is the MSB |
+| pd | input | logic on vdd, high at vdd | 1 is power-down; its falling edge starts the wake |
+| trim5 | input | static logic on vdd, high at vdd | sign of the offset correction; 1 raises vout |
+| trim4 to trim0 | input | static logic on vdd, high at vdd | magnitude of the correction, trim4 is the MSB |
 
 ## Blocks
 
